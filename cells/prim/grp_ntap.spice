@@ -1,0 +1,3 @@
+* grp_ntap: n-well tap
+.subckt grp_ntap VPB
+.ends

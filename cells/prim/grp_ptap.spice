@@ -1,0 +1,3 @@
+* grp_ptap: substrate tap
+.subckt grp_ptap VNB
+.ends

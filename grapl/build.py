@@ -1,0 +1,61 @@
+"""Build cells: python -m grapl.build [--out build] [--mag] CELL ..."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from grapl import cell, compact, lef, magic, schematic
+from grapl.place import DEFAULT_BUDGET
+from grapl.solve import Budget, SolveError
+
+# Budgets for the routing and compaction models. Measured on gr_xor2_1 and gr_maj3_1
+# (see doc/cells): route used under 10,000 rlimit and 0 conflicts, compact under 200,000.
+BUDGETS = {
+    "place": DEFAULT_BUDGET,
+    "route": Budget(z3_rlimit=20_000_000, cpsat_conflicts=100_000),
+    "compact": Budget(z3_rlimit=20_000_000, cpsat_conflicts=100_000),
+}
+
+
+def build(name, out, spacings=compact.SPACINGS, mag=False):
+    layout = cell.generate(Path("cells") / f"{name}.spice", BUDGETS, spacings)
+    ports = schematic.read(Path("cells") / f"{name}.spice").ports
+    for folder in ("gds", "mag", "lef", "solve"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+
+    layout.drawing.write_gds(out / "gds" / f"{name}.gds")
+    if mag:
+        magic.write_mag(layout.drawing, out / "mag" / f"{name}.mag", ports=ports)
+    lef.write(layout, out / "lef" / f"{name}.lef", ports)
+    counts = {
+        model: {"cost": s.cost, "z3_calls": s.z3_calls, "z3_rlimit": s.z3_rlimit,
+                "cpsat_conflicts": s.cpsat_conflicts, "cpsat_branches": s.cpsat_branches}
+        for model, s in layout.solutions.items()
+    }
+    summary = {"cell": name, "width_um": layout.width / 1000, "sites": layout.width // 460,
+               "solves": counts}
+    (out / "solve" / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m grapl.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--mag", action="store_true", help="also write the Magic view")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    status = 0
+    for name in args.cells:
+        try:
+            layout = build(name, Path(args.out), mag=args.mag)
+        except (cell.CellError, SolveError, schematic.SchematicError, magic.MagError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{name}: {layout.width / 1000:.2f} x 2.72 um")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

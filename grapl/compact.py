@@ -1,0 +1,182 @@
+"""One-dimensional compaction of a placed and routed cell on the 0.005 um grid.
+
+Each element (a contact column or a gate column) carries its shapes in local x, and only its
+x is free. Every pair of shapes in two elements that a spacing rule binds gives one
+non-overlap constraint, labelled with the rule's name. The objective is the width in
+sites first, then the smallest sum of x, so every column packs as far left as the rules let it.
+"""
+
+import math
+from dataclasses import dataclass
+
+from grapl.model import Model
+from grapl.rules import rule
+from grapl.shapes import GRID
+from grapl.template import RAIL_OFFSET, SITE
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str | None = None
+    kind: str = ""
+    runs: frozenset = frozenset()  # diffusion runs the shape belongs to or crosses
+    band: tuple | None = None  # y range of its net's trunk, where the trunk joins it to its neighbours
+
+
+@dataclass(frozen=True)
+class Spacing:
+    rule: str
+    first: tuple  # (layer, kind or None)
+    second: tuple
+    joined: str | None  # "runs": exempt when the runs meet, "band": same net compared outside its trunk
+
+
+SPACINGS = [
+    Spacing("poly.2", ("poly", None), ("poly", None), None),
+    Spacing("licon.2", ("licon", None), ("licon", None), None),
+    Spacing("licon.11", ("licon", "diff"), ("poly", "gate"), None),
+    Spacing("difftap.3", ("diff", None), ("diff", None), "runs"),
+    Spacing("poly.4", ("poly", "gate"), ("diff", None), "runs"),
+    Spacing("li.3", ("li1", None), ("li1", None), "band"),
+    Spacing("ct.2", ("mcon", None), ("mcon", None), None),
+    Spacing("m1.2", ("met1", None), ("met1", None), "band"),
+]
+
+# half the spacing to a neighbouring cell's shapes
+EDGE = {
+    "poly": "poly.2",
+    "diff": "difftap.3",
+    "licon": "licon.2",
+    "li1": "li.3",
+    "mcon": "ct.2",
+    "met1": "m1.2",
+}
+
+
+@dataclass(frozen=True)
+class Constraint:
+    rule: str
+    left: int
+    right: int
+    distance: int  # nm: x[right] - x[left] >= distance
+
+
+def units(length):
+    return -(-length // GRID)
+
+
+def matches(shape, selector):
+    layer, kind = selector
+    return shape.layer == layer and (kind is None or shape.kind == kind)
+
+
+def outside_band(shape):
+    pieces = []
+    low, high = shape.band
+    if shape.y0 < low:
+        pieces.append((shape.y0, min(shape.y1, low)))
+    if shape.y1 > high:
+        pieces.append((max(shape.y0, high), shape.y1))
+    return pieces
+
+
+def gap(first, second, spacing):
+    """Least x distance from first's right edge to second's left edge, or None when free."""
+    y_gap = max(first[0], second[0]) - min(first[1], second[1])
+    if y_gap >= spacing:
+        return None
+    if y_gap <= 0:
+        return spacing
+    return units(math.ceil(math.sqrt(spacing * spacing - y_gap * y_gap))) * GRID
+
+
+def pair_distance(left, right, spacing):
+    """Least x[right element] - x[left element] for one shape pair under one rule, or None."""
+    value = round(rule(spacing.rule) * 1000)
+    if spacing.joined == "runs" and left.runs & right.runs:
+        return None
+    if spacing.joined == "band" and left.net is not None and left.net == right.net \
+            and left.band is not None and left.band == right.band:
+        spans = [(a, b) for a in outside_band(left) for b in outside_band(right)]
+    else:
+        spans = [((left.y0, left.y1), (right.y0, right.y1))]
+    best = None
+    for first, second in spans:
+        needed = gap(first, second, value)
+        if needed is not None:
+            distance = left.x1 - right.x0 + needed
+            best = distance if best is None else max(best, distance)
+    return best
+
+
+def constraints(elements, spacings=SPACINGS):
+    """Non-overlap constraints between the shapes of every pair of elements."""
+    found = {}
+    for i, left_shapes in enumerate(elements):
+        for j in range(i + 1, len(elements)):
+            for spacing in spacings:
+                for a, b in ((spacing.first, spacing.second), (spacing.second, spacing.first)):
+                    for left in left_shapes:
+                        if not matches(left, a):
+                            continue
+                        for right in elements[j]:
+                            if not matches(right, b):
+                                continue
+                            distance = pair_distance(left, right, spacing)
+                            if distance is None:
+                                continue
+                            key = (spacing.rule, i, j)
+                            if key not in found or found[key].distance < distance:
+                                found[key] = Constraint(spacing.rule, i, j, distance)
+                    if spacing.first == spacing.second:
+                        break
+    return sorted(found.values(), key=lambda c: (c.left, c.right, c.rule))
+
+
+def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS):
+    """Build the compaction model; decode(solution) gives (x of each element in nm, sites).
+
+    on_grid holds, for each pin, the columns that can carry it; one of them lands on the grid.
+    """
+    m = Model(cell, "compact")
+    limit = max_sites * SITE // GRID
+    xs = [m.int(f"x{index}", 0, limit) for index in range(len(elements))]
+    sites = m.int("sites", 1, max_sites)
+
+    # neighbours keep their order even with no shape between them
+    for index in range(len(elements) - 1):
+        m.linear([(1, xs[index + 1]), (-1, xs[index])], ">=", 0)
+
+    for constraint in constraints(elements, spacings):
+        m.linear([(1, xs[constraint.right]), (-1, xs[constraint.left])], ">=",
+                 units(constraint.distance))
+
+    # half a spacing from both cell edges
+    for index, shapes in enumerate(elements):
+        for shape in shapes:
+            if shape.layer not in EDGE:
+                continue
+            margin = round(rule(EDGE[shape.layer]) * 1000) // 2
+            m.linear([(1, xs[index])], ">=", units(margin - shape.x0))
+            m.linear([(SITE // GRID, sites), (-1, xs[index])], ">=", units(shape.x1 + margin))
+
+    # one column of each pin on the router's li1 grid
+    for group, columns in enumerate(on_grid):
+        chosen = [m.bool(f"pin{group}.{index}") for index in columns]
+        m.exactly_one(chosen)
+        for literal, index in zip(chosen, columns):
+            step = m.int(f"grid{group}.{index}", 0, max_sites)
+            m.linear([(1, xs[index]), (-(SITE // GRID), step)], "==", RAIL_OFFSET // GRID, only_if=[literal])
+
+    weight = len(elements) * limit + 1
+    m.minimize([(weight, sites)] + [(1, x) for x in xs])
+
+    def decode(solution):
+        return [solution[x] * GRID for x in xs], solution[sites]
+
+    return m, decode

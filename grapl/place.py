@@ -1,0 +1,265 @@
+"""Orders a cell's gate columns and flips its fingers so that neighbours share diffusion.
+
+Each column is a vertical poly line over a p finger, an n finger or both. The order is a
+Hamiltonian circuit through the columns and one extra node for the row ends, with a
+successor literal per ordered pair and a flip literal per finger. The cost counts the
+breaks in diffusion first, and among equal break counts the largest number of nets that
+cross any cut between neighbouring columns, which bounds the li1 tracks routing needs.
+"""
+
+from dataclasses import dataclass
+
+from grapl.model import Model, Not
+from grapl.solve import Budget, SolveError, solve
+
+# gr_fa_1 (14 columns, cost 22) measured by tests/test_place.py on DATE: seed 1 took
+# 11 z3 calls, 12,178,823 rlimit and 9,527 CP-SAT conflicts, and seeds 2 to 5 took at
+# most 21,115,648 rlimit and 12,077 conflicts. The budget is about five times seed 1.
+DEFAULT_BUDGET = Budget(z3_rlimit=60_000_000, cpsat_conflicts=60_000)
+
+ROWS = ("p", "n")
+
+# rail nets reach the rails, not the li1 tracks, so they never count in a cut
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    gate: str
+    left: str
+    right: str
+    index: int = 0
+
+
+@dataclass(frozen=True)
+class Column:
+    name: str
+    p: Finger | None
+    n: Finger | None
+
+    def finger(self, row):
+        return self.p if row == "p" else self.n
+
+    def nets(self):
+        found = set()
+        for finger in (self.p, self.n):
+            if finger is not None:
+                found.update((finger.gate, finger.left, finger.right))
+        return found
+
+
+@dataclass
+class Placement:
+    order: list
+    p: list
+    n: list
+    breaks: list
+    cost: int
+    max_cut: int = 0
+
+
+def columns(schematic):
+    fingers = {"p": [], "n": []}
+    for device in schematic.devices:
+        for index in range(device.nf):
+            # fingers alternate, so neighbours within a device share a strip
+            if index % 2 == 0:
+                left, right = device.source, device.drain
+            else:
+                left, right = device.drain, device.source
+            fingers[device.kind].append(Finger(device.name, device.gate, left, right, index))
+
+    fingered = {device.name for device in schematic.devices if device.nf > 1}
+
+    def label(finger):
+        return f"{finger.device}.{finger.index}" if finger.device in fingered else finger.device
+
+    # greedy pairing in schematic order: each p finger takes the first free n finger of its gate
+    free = list(fingers["n"])
+    result = []
+    for p_finger in fingers["p"]:
+        partner = next((n_finger for n_finger in free if n_finger.gate == p_finger.gate), None)
+        if partner is None:
+            result.append(Column(label(p_finger), p_finger, None))
+        else:
+            free.remove(partner)
+            result.append(Column(f"{label(p_finger)}/{label(partner)}", p_finger, partner))
+    for n_finger in free:
+        result.append(Column(label(n_finger), None, n_finger))
+    return result
+
+
+def oriented(finger, flipped):
+    if finger is None:
+        return None
+    return (finger.right, finger.left) if flipped else (finger.left, finger.right)
+
+
+def breaks_of(p, n):
+    """Positions i where columns i and i+1 do not share a strip in a row either one has."""
+    found = []
+    for position in range(len(p) - 1):
+        for row in (p, n):
+            here, there = row[position], row[position + 1]
+            if here is None and there is None:
+                continue
+            if here is None or there is None or here[1] != there[0]:
+                found.append(position)
+                break
+    return found
+
+
+def cut_nets(cells):
+    """Nets that may cross a cut: off the rails and on at least two columns."""
+    counts = {}
+    for column in cells:
+        for net in column.nets():
+            if net not in RAILS:
+                counts[net] = counts.get(net, 0) + 1
+    return sorted(net for net, count in counts.items() if count >= 2)
+
+
+def cut_counts(order):
+    """Number of nets with a terminal on both sides of each cut between neighbours."""
+    nets = set(cut_nets(order))
+    counts = []
+    for cut in range(len(order) - 1):
+        left = set().union(*(column.nets() for column in order[:cut + 1]))
+        right = set().union(*(column.nets() for column in order[cut + 1:]))
+        counts.append(len(left & right & nets))
+    return counts
+
+
+def weight_of(cells):
+    # one break must outweigh any cut, so the weight is above the largest possible cut
+    return max(len(cells), len(cut_nets(cells))) + 1
+
+
+def model(cell: str, columns):
+    cells = list(columns)
+    if not cells:
+        raise ValueError(f"{cell}: place: no columns")
+    count = len(cells)
+    ends = count
+    placement = Model(cell, "place")
+
+    # successors, with the row ends as one extra node
+    successor = {}
+    for tail in range(count + 1):
+        for head in range(count + 1):
+            if tail != head:
+                successor[tail, head] = placement.bool(f"next_{tail}_{head}")
+    placement.circuit([(tail, head, literal) for (tail, head), literal in successor.items()])
+
+    flip = {}
+    for index, column in enumerate(cells):
+        for row in ROWS:
+            if column.finger(row) is not None:
+                flip[row, index] = placement.bool(f"flip_{row}_{index}")
+
+    # positions along the row
+    at = {(index, position): placement.bool(f"at_{index}_{position}")
+          for index in range(count) for position in range(count)}
+    for index in range(count):
+        placement.exactly_one([at[index, position] for position in range(count)])
+    for position in range(count):
+        placement.exactly_one([at[index, position] for index in range(count)])
+    for index in range(count):
+        placement.clause([Not(successor[ends, index]), at[index, 0]])
+        placement.clause([Not(successor[index, ends]), at[index, count - 1]])
+        for other in range(count):
+            if other == index:
+                continue
+            arc = successor[index, other]
+            placement.clause([Not(arc), Not(at[index, count - 1])])
+            for position in range(count - 1):
+                placement.clause([Not(arc), Not(at[index, position]), at[other, position + 1]])
+
+    # breaks between neighbours
+    breaks = []
+    for (tail, head), arc in successor.items():
+        if ends in (tail, head):
+            continue
+        rows = [row for row in ROWS if (cells[tail].finger(row), cells[head].finger(row)) != (None, None)]
+        forced = any(cells[tail].finger(row) is None or cells[head].finger(row) is None for row in rows)
+        conflicts = []
+        if not forced:
+            for row in rows:
+                for tail_flip in (0, 1):
+                    for head_flip in (0, 1):
+                        facing = oriented(cells[tail].finger(row), tail_flip)[1]
+                        meeting = oriented(cells[head].finger(row), head_flip)[0]
+                        if facing != meeting:
+                            conflicts.append((row, tail_flip, head_flip))
+        if not forced and not conflicts:
+            continue
+        broken = placement.bool(f"break_{tail}_{head}")
+        breaks.append(broken)
+        if forced:
+            placement.clause([Not(arc), broken])
+            continue
+        for row, tail_flip, head_flip in conflicts:
+            tail_literal = Not(flip[row, tail]) if tail_flip else flip[row, tail]
+            head_literal = Not(flip[row, head]) if head_flip else flip[row, head]
+            placement.clause([Not(arc), tail_literal, head_literal, broken])
+
+    # nets crossing each cut
+    nets = cut_nets(cells)
+    # The largest cut is held in unary (level j true when the cut is above j), so every
+    # constraint stays pseudo-Boolean. An integer here made z3's proofs 50 times slower.
+    levels = [placement.bool(f"cut_above_{level}") for level in range(len(nets))]
+    for level in range(1, len(nets)):
+        placement.clause([Not(levels[level]), levels[level - 1]])
+    crossing = {position: [] for position in range(count - 1)}
+    for net in nets:
+        touching = [index for index, column in enumerate(cells) if net in column.nets()]
+        left = {}
+        right = {}
+        for position in range(count - 1):
+            left[position] = placement.bool(f"left_{net}_{position}")
+            for index in touching:
+                placement.clause([Not(at[index, position]), left[position]])
+            if position > 0:
+                placement.clause([Not(left[position - 1]), left[position]])
+        for position in reversed(range(count - 1)):
+            right[position] = placement.bool(f"right_{net}_{position}")
+            for index in touching:
+                placement.clause([Not(at[index, position + 1]), right[position]])
+            if position < count - 2:
+                placement.clause([Not(right[position + 1]), right[position]])
+        for position in range(count - 1):
+            cross = placement.bool(f"cross_{net}_{position}")
+            placement.clause([Not(left[position]), Not(right[position]), cross])
+            crossing[position].append(cross)
+    for position, crosses in crossing.items():
+        placement.linear([(1, cross) for cross in crosses] + [(-1, level) for level in levels], "<=", 0)
+
+    weight = weight_of(cells)
+    placement.minimize([(weight, broken) for broken in breaks] + [(1, level) for level in levels])
+
+    def decode(solution):
+        order = []
+        node = ends
+        for _ in range(count):
+            node = next(head for head in range(count + 1) if head != node and solution[successor[node, head]])
+            order.append(node)
+        p = [oriented(cells[index].p, solution[flip["p", index]] if ("p", index) in flip else 0)
+             for index in order]
+        n = [oriented(cells[index].n, solution[flip["n", index]] if ("n", index) in flip else 0)
+             for index in order]
+        placed = [cells[index] for index in order]
+        found = breaks_of(p, n)
+        widest = max(cut_counts(placed), default=0)
+        cost = len(found) * weight + widest
+        if cost != solution.cost:
+            raise SolveError(f"{cell}: place: the decoded row costs {cost}, the solvers {solution.cost}")
+        return Placement(placed, p, n, found, cost, widest)
+
+    return placement, decode
+
+
+def place(schematic, budget=DEFAULT_BUDGET):
+    placement, decode = model(schematic.name, columns(schematic))
+    solution = solve(placement, budget)
+    return decode(solution), solution

@@ -1,0 +1,211 @@
+# Tests for the review-case measurements, the lvtn.9 stand-in check and the test-cell generator.
+
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import numpy as np
+import pytest
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+import lvtn_layout  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, charge, crossing, energy, rail_error, read_wrdata, settled_level, worst,
+)
+
+CASES = ROOT / "tests" / "cases" / "review"
+
+
+# waveform files
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata(tmp_path):
+    wave = read_wrdata(write(tmp_path / "w.dat", "time v(a) i(v1)\n0 0 1e-9\n1e-6 0.5 1e-9\n"))
+    assert list(wave) == ["time", "v(a)", "i(v1)"]
+    assert wave["v(a)"][1] == 0.5
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 0\n1e-6 nan?\n",
+    "time v(a)\n0 0\n1e-6\n",
+    "v(a) time\n0 0\n1 1\n",
+    "time v(a)\n0 0\n0 1\n",
+    "time v(a)\n0 0\n",
+    "time v(a)\n0 0\n1e-6 inf\n",
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_wrdata(write(tmp_path / "w.dat", text))
+
+
+# charge and energy
+
+def test_charge_of_a_constant_current():
+    time = np.linspace(0, 2e-6, 201)
+    current = np.full_like(time, 1e-9)
+    assert charge(time, current, 0.5e-6, 1.5e-6) == pytest.approx(1e-15, rel=1e-9)
+
+
+def test_energy_of_a_ramp_onto_a_capacitor():
+    # 10 fF charged by a 20 ns ramp to 0.5 V: C V^2 / 2
+    time = np.linspace(0, 40e-9, 4001)
+    voltage = np.clip(time / 20e-9, 0, 1) * 0.5
+    current = np.where(time <= 20e-9, 10e-15 * 0.5 / 20e-9, 0.0)
+    assert energy(time, voltage, current, 0, 40e-9) == pytest.approx(1.25e-15, rel=1e-3)
+
+
+def test_window_outside_the_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        charge(time, np.ones_like(time), 0.5e-6, 1.1e-6)
+    with pytest.raises(MeasureError):
+        charge(time, np.ones_like(time), 0.6e-6, 0.5e-6)
+
+
+# crossings
+
+def test_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.2, 0.3, 0.3])
+    assert crossing(time, values, 0.25, "rise") == pytest.approx(1.5)
+    assert crossing(time, values, 0.3, "rise") == pytest.approx(2.0)
+
+
+def test_crossing_just_past_the_peak():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 0.2, 0.3])
+    with pytest.raises(MeasureError):
+        crossing(time, values, 0.3001, "rise")
+
+
+def test_crossing_keeps_the_edge_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.5, 0.0, 0.5, 0.0])
+    assert crossing(time, values, 0.25, "fall") == pytest.approx(0.5)
+    assert crossing(time, values, 0.25, "rise") == pytest.approx(1.5)
+    assert crossing(time, values, 0.25, "fall", after=1.0) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        crossing(time, values, 0.25, "up")
+
+
+# settled levels
+
+def test_settled_level_settles():
+    time = np.linspace(0, 2e-3, 2001)
+    values = 0.5 * (1 - np.exp(-time / 10e-6))
+    level, settle, settled = settled_level(time, values, 0, 2e-3, 0.005)
+    assert level == pytest.approx(0.5, abs=1e-6)
+    # the first sample inside the band, so within one 1 us step of the exact time
+    assert settle == pytest.approx(10e-6 * np.log(100), abs=1e-6)
+    assert settled
+
+
+def test_settled_level_still_moving():
+    # a drift of 6 mV over the last quarter is just past a 5 mV tolerance
+    time = np.linspace(0, 2e-3, 2001)
+    values = np.where(time > 1.5e-3, 0.3 + 0.006 * (time - 1.5e-3) / 0.5e-3, 0.3)
+    assert not settled_level(time, values, 0, 2e-3, 0.005)[2]
+    quiet = np.where(time > 1.5e-3, 0.3 + 0.004 * (time - 1.5e-3) / 0.5e-3, 0.3)
+    assert settled_level(time, quiet, 0, 2e-3, 0.005)[2]
+
+
+def test_rail_error():
+    assert rail_error(0.46, 1, 0.5) == pytest.approx(0.04)
+    assert rail_error(0.46, 0, 0.5) == pytest.approx(0.46)
+    with pytest.raises(MeasureError):
+        rail_error(0.4, 2, 0.5)
+    with pytest.raises(MeasureError):
+        rail_error(float("nan"), 1, 0.5)
+
+
+def test_worst_in_both_orders():
+    first, second = {"name": "a", "error": 0.1}, {"name": "b", "error": 0.3}
+    assert worst([first, second], lambda row: row["error"])["name"] == "b"
+    assert worst([second, first], lambda row: row["error"])["name"] == "b"
+    assert worst([first, second], lambda row: -row["error"])["name"] == "a"
+    assert worst([second, first], lambda row: -row["error"])["name"] == "a"
+    with pytest.raises(MeasureError):
+        worst([], lambda row: row)
+
+
+# lvtn.9 stand-in
+
+def lvtn9(gds, top):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    return subprocess.run([python, str(HERE / "lvtn_hvtp.py"), str(gds), top],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def pair_gds(path, lvtn, hvtp):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("pair")
+    cell.add(gdstk.rectangle(lvtn[:2], lvtn[2:], layer=125, datatype=44))
+    if hvtp:
+        cell.add(gdstk.rectangle(hvtp[:2], hvtp[2:], layer=78, datatype=44))
+    library.write_gds(str(path))
+    return path
+
+
+LVTN9_CASES = tomllib.loads((CASES / "lvtn9_cases.toml").read_text())["case"]
+
+
+@pytest.mark.parametrize("case", LVTN9_CASES, ids=[case["name"] for case in LVTN9_CASES])
+def test_lvtn9_cases(tmp_path, case):
+    result = lvtn9(pair_gds(tmp_path / "pair.gds", case["lvtn"], case["hvtp"]), "pair")
+    assert result.returncode == (0 if case["clean"] else 1), result.stdout
+
+
+def test_lvtn9_cannot_judge(tmp_path):
+    assert lvtn9(tmp_path / "none.gds", "pair").returncode == 2
+    assert lvtn9(write(tmp_path / "bad.gds", "not a layout"), "pair").returncode == 2
+    good = pair_gds(tmp_path / "pair.gds", [0, 0, 1, 1], [2, 0, 3, 1])
+    assert lvtn9(good, "other").returncode == 2
+    assert lvtn9(pair_gds(tmp_path / "lone.gds", [0, 0, 1, 1], None), "pair").returncode == 2
+
+
+# test cells
+
+def test_cells_follow_their_table(tmp_path):
+    lvtn_layout.build(tmp_path / "review.gds")
+    library = gdstk.read_gds(str(tmp_path / "review.gds"))
+    cells = {cell.name: cell for cell in library.cells}
+    specs = tomllib.loads(lvtn_layout.CELLS.read_text())["cell"]
+    for spec in specs:
+        boxes = [polygon.bounding_box() for polygon in cells[spec["name"]].polygons
+                 if (polygon.layer, polygon.datatype) == (125, 44)]
+        assert len(boxes) == 1
+        (x0, y0), (x1, y1) = boxes[0]
+        assert x0 == pytest.approx(spec["lvtn_side"])
+        assert spec["width"] - x1 == pytest.approx(spec["lvtn_side"])
+        assert y0 == pytest.approx(spec["lvtn_bottom"])
+        assert y1 == pytest.approx(spec["diff_bottom"] + spec["diff_height"] + 0.18)
+    for top in lvtn_layout.TOPS:
+        assert top in cells
+
+
+# printed operating points
+
+def test_read_printed():
+    import spice
+    log = "Note: foo\nv(p_n) = 3.420193e-01\nv(co_n) = 2.539969e-01\n"
+    assert spice.read_printed(log, ["v(p_n)", "v(co_n)"]) == {"v(p_n)": 0.3420193, "v(co_n)": 0.2539969}
+    with pytest.raises(MeasureError):
+        spice.read_printed(log, ["v(p_n)", "v(s_n)"])
+    with pytest.raises(MeasureError):
+        spice.read_printed("v(p_n) = 3.4e-01x\n", ["v(p_n)"])

@@ -1,0 +1,4 @@
+# KLayout rules for the rule-table test: one name with two values, larger first
+poly = polygons(66, 20)
+poly.width(0.2, euclidian).output("poly.1a", "poly.1a : min. poly width : 0.2um")
+poly.width(0.15, euclidian).output("poly.1a", "poly.1a : min. poly width : 0.15um")

@@ -1,0 +1,5 @@
+* port B reaches no device
+.subckt gr_inv_t A B VGND VNB VPB VPWR Y
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,390 @@
+"""Tests of the sizing-run measurements in sim/size."""
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SIZE = Path(__file__).resolve().parents[1] / "sim" / "size"
+sys.path.insert(0, str(SIZE))
+
+import sizing  # noqa: E402
+from sizing import MeasureError  # noqa: E402
+
+# run.py is loaded under its own name, so that no other test's "run" module can shadow it
+_spec = importlib.util.spec_from_file_location("size_run", SIZE / "run.py")
+run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(run)
+
+VDD = 0.5
+
+
+# levels
+
+def test_level_band_edges():
+    assert sizing.level_ok(0.45, 1, VDD)
+    assert not sizing.level_ok(0.4499, 1, VDD)
+    assert sizing.level_ok(0.05, 0, VDD)
+    assert not sizing.level_ok(0.0501, 0, VDD)
+
+
+def test_level_margin_sign():
+    assert sizing.level_margin(0.46, 1, VDD) == pytest.approx(0.01)
+    assert sizing.level_margin(0.44, 1, VDD) == pytest.approx(-0.01)
+    assert sizing.level_margin(0.04, 0, VDD) == pytest.approx(0.01)
+    assert sizing.level_margin(0.06, 0, VDD) == pytest.approx(-0.01)
+
+
+# crossings
+
+def ramp_wave():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 0.5, 0.5, 0.0])
+    return time, value
+
+
+def test_crossing_interpolates_each_sense():
+    time, value = ramp_wave()
+    assert sizing.crossing(time, value, 0.25, 0, 4, rising=True) == pytest.approx(1.5)
+    assert sizing.crossing(time, value, 0.25, 0, 4, rising=False) == pytest.approx(3.5)
+    assert sizing.crossing(time, value, 0.1, 0, 4, rising=True) == pytest.approx(1.2)
+
+
+def test_crossing_respects_window():
+    time, value = ramp_wave()
+    assert sizing.crossing(time, value, 0.25, 1.6, 4, rising=True) is None
+    assert sizing.crossing(time, value, 0.25, 1.5, 4, rising=True) == pytest.approx(1.5)
+    assert sizing.crossing(time, value, 0.6, 0, 4, rising=True) is None
+
+
+def test_crossing_rejects_empty_window():
+    time, value = ramp_wave()
+    with pytest.raises(MeasureError):
+        sizing.crossing(time, value, 0.25, 2, 2, rising=True)
+
+
+def test_integral_and_sample():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 2.0])
+    assert sizing.integral(time, value, 0, 2) == pytest.approx(3.0)
+    assert sizing.integral(time, value, 0.5, 1.5) == pytest.approx(0.75 + 1.0)
+    assert sizing.sample(time, value, 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        sizing.integral(time, value, 0, 2.1)
+    with pytest.raises(MeasureError):
+        sizing.sample(time, value, -0.1)
+    with pytest.raises(MeasureError):
+        sizing.integral(time, value, 1, 1)
+
+
+# one edge
+
+def edge_wave(rising):
+    # input ramps 10..12, output moves from 20 to 30 linearly
+    time = np.array([0.0, 10.0, 12.0, 20.0, 30.0, 100.0])
+    start, end = (0.0, VDD) if rising else (VDD, 0.0)
+    value = np.array([start, start, start, start, end, end])
+    return {"time": time, "x": value, "ivpwr": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_delay_and_slew(rising):
+    step = sizing.Step("A", True, 0, 1, 10.0, 2.0, 100.0)
+    edge = sizing.measure_edge(edge_wave(rising), step, "x", rising, VDD)
+    assert edge.delay == pytest.approx(25.0 - 11.0)
+    assert edge.slew == pytest.approx(6.0)
+    assert edge.settled_ok
+
+
+def test_edge_in_wrong_sense_is_a_miss():
+    step = sizing.Step("A", True, 0, 1, 10.0, 2.0, 100.0)
+    edge = sizing.measure_edge(edge_wave(True), step, "x", False, VDD)
+    assert edge.delay is None
+    assert edge.slew is None
+    assert not edge.settled_ok
+
+
+def test_step_energy_less_leakage():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 10.0])
+    current = np.array([1.0, 1.0, 5.0, 1.0, 1.0])
+    step = sizing.Step("A", True, 0, 1, 1.0, 0.1, 10.0)
+    energy = sizing.step_energy({"time": time, "ivpwr": current}, step, VDD, 1.0)
+    assert energy == pytest.approx(VDD * 4.0)
+
+
+# worst cases
+
+def edges(delays):
+    return [sizing.Edge("x", True, delay, None, VDD, True) for delay in delays]
+
+
+@pytest.mark.parametrize("delays, expected", [([1.0, 3.0], 3.0), ([3.0, 1.0], 3.0)])
+def test_worst_delay_either_order(delays, expected):
+    assert sizing.worst_delay(edges(delays)).delay == expected
+
+
+@pytest.mark.parametrize("delays", [[None, 3.0], [3.0, None]])
+def test_missing_crossing_is_worst(delays):
+    assert sizing.worst_delay(edges(delays)).delay is None
+
+
+def test_worst_delay_needs_edges():
+    with pytest.raises(MeasureError):
+        sizing.worst_delay([])
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0, 1.0), (1.0, 2.0)])
+def test_balance_either_order(rise, fall):
+    assert sizing.balance(rise, fall) == pytest.approx(2.0)
+
+
+def test_balance_bad_input():
+    assert sizing.balance(None, 1.0) is None
+    with pytest.raises(MeasureError):
+        sizing.balance(0.0, 1.0)
+
+
+# hand figures
+
+def test_hand_delay():
+    assert sizing.hand_delay(10e-15, 0.5, 10e-9) == pytest.approx(250e-9)
+    with pytest.raises(MeasureError):
+        sizing.hand_delay(10e-15, 0.5, 0.0)
+
+
+def test_swept_delay_matches_constant_current():
+    voltage = np.linspace(0, VDD, 51)
+    current = np.full_like(voltage, -10e-9)
+    assert sizing.swept_delay(10e-15, voltage, current, VDD, VDD / 2) == pytest.approx(
+        sizing.hand_delay(10e-15, VDD, 10e-9))
+
+
+def test_swept_delay_linear_current():
+    # I = g V gives t = C / g * ln(2) from V to V / 2
+    voltage = np.linspace(0, VDD, 501)
+    current = 1e-8 * voltage
+    expected = 10e-15 / 1e-8 * math.log(2)
+    assert sizing.swept_delay(10e-15, voltage, current, VDD, VDD / 2) == pytest.approx(expected, rel=1e-3)
+
+
+def test_swept_delay_bad_input():
+    voltage = np.linspace(0, VDD, 11)
+    with pytest.raises(MeasureError):
+        sizing.swept_delay(10e-15, voltage, np.zeros_like(voltage), VDD, VDD / 2)
+    with pytest.raises(MeasureError):
+        sizing.swept_delay(10e-15, voltage, np.ones_like(voltage), VDD, 0.6)
+
+
+def test_agreement_band_edges():
+    assert sizing.agrees(1.4, 1.0)
+    assert not sizing.agrees(1.41, 1.0)
+    assert sizing.agrees(0.7, 1.0)
+    assert not sizing.agrees(0.69, 1.0)
+    assert not sizing.agrees(2.0, 1.0)
+    assert not sizing.agrees(0.5, 1.0)
+    with pytest.raises(MeasureError):
+        sizing.agrees(None, 1.0)
+
+
+# files
+
+def write_wave(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, ["time", "v(a)", "v(x)"], [[0, 0, 0.5], [1e-9, 0.5, 0.0]])
+    data = sizing.read_wrdata(path, ["v(a)", "v(x)"])
+    assert data["v(x)"][1] == 0.0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 0\n1e-9 0.5\n",
+    "time v(a) v(x)\n0 0 0.5\n",
+    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5\n",
+    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5 zero\n",
+    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5 nan\n",
+    "time v(a) v(x)\n0 0 0.5\n0 0.5 0.0\n",
+])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        sizing.read_wrdata(path, ["v(a)", "v(x)"])
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        sizing.read_wrdata(tmp_path / "none.txt", ["v(x)"])
+
+
+LEVELS = "noise\nLEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12 IVPB 2e-15\n"
+
+
+def test_read_levels():
+    levels = sizing.read_levels(LEVELS, range(2), ["X"])
+    assert levels[1]["X"] == pytest.approx(0.4999)
+
+
+@pytest.mark.parametrize("text", [
+    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\n",
+    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12\n",
+    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X high IVPWR 3e-12 IVPB 2e-15\n",
+    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12 IVPB\n",
+    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X nan IVPWR 3e-12 IVPB 2e-15\n",
+    LEVELS + "LEVEL 1 X 0.4999 IVPWR 3e-12 IVPB 2e-15\n",
+])
+def test_read_levels_rejects_missing_or_garbled(text):
+    with pytest.raises(MeasureError):
+        sizing.read_levels(text, range(2), ["X"])
+
+
+# bench generation
+
+@pytest.mark.parametrize("inputs", [1, 2, 3])
+def test_arc_sequence_covers_every_arc_once(inputs):
+    sequence = run.arc_sequence(inputs)
+    assert sequence[0] == 0 and sequence[-1] == 0
+    steps = list(zip(sequence, sequence[1:]))
+    for before, after in steps:
+        assert bin(before ^ after).count("1") == 1
+    assert len(steps) == len(set(steps)) == inputs * (1 << inputs)
+
+
+def test_pwl_ramps_only_on_change():
+    text = run.pwl([0, 1, 3, 2, 0], bit=0, hold=1e-6, ramp=2e-8, vdd=VDD)
+    values = [float(field) for field in text.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points == [(0, 0), (1e-6, 0), (1.02e-6, VDD), (3e-6, VDD), (3.02e-6, 0)]
+
+
+def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
+    def fake(returncode, stdout):
+        return lambda *args, **kwargs: subprocess.CompletedProcess(args, returncode, stdout, "")
+
+    deck = tmp_path / "bench.spice"
+    monkeypatch.setattr(run.subprocess, "run", fake(0, "LEVEL 0 X 0\n"))
+    with pytest.raises(MeasureError):
+        run.ngspice(tmp_path, deck)
+    monkeypatch.setattr(run.subprocess, "run", fake(1, "BENCH DONE\n"))
+    with pytest.raises(MeasureError):
+        run.ngspice(tmp_path, deck)
+    monkeypatch.setattr(run.subprocess, "run", fake(0, "Error: no such vector v(y)\nBENCH DONE\n"))
+    with pytest.raises(MeasureError):
+        run.ngspice(tmp_path, deck)
+    monkeypatch.setattr(run.subprocess, "run", fake(0, "LEVEL 0 X 0\nBENCH DONE\n"))
+    assert "LEVEL" in run.ngspice(tmp_path, deck)
+
+
+# whole analysis on a made-up XOR
+
+def synthetic_xor(tmp_path, slow_step, slow_delay):
+    """Waves of an ideal XOR whose output moves linearly 100 ns after each input edge,
+    except step slow_step, which takes slow_delay, or never moves when that is None."""
+    cell = run.CELLS["gr_xor2_1"]
+    corner = run.CORNERS["tt_025C_0v50"]
+    hold, ramp, move = 4e-6, corner.ramp, 50e-9
+    sequence = run.arc_sequence(2)
+    times, a, b, x, current = [], [], [], [], []
+
+    def add(when, vector, out, draw=0.0):
+        times.append(when)
+        a.append((vector & 1) * VDD)
+        b.append((vector >> 1 & 1) * VDD)
+        x.append(out)
+        current.append(1e-12 + draw)
+
+    level = 0.0
+    add(0.0, 0, level)
+    for index in range(1, len(sequence)):
+        before, after = sequence[index - 1], sequence[index]
+        start = index * hold
+        new = run.xor(run.bits_of(after, 2)) * VDD
+        add(start, before, level)
+        add(start + ramp, after, level)
+        delay = slow_delay if index == slow_step else 100e-9
+        if delay is None or new == level:
+            continue
+        half = start + ramp / 2 + delay
+        draw = 1e-9 if new > level else 0.0
+        add(half - move, after, level, draw)
+        add(half + move, after, new, draw)
+        add(half + move + 1e-9, after, new)
+        level = new
+    add(len(sequence) * hold, 0, level)
+
+    path = tmp_path / "wave.txt"
+    rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
+    write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
+    log = "\n".join(
+        f"LEVEL {vector} X {run.xor(run.bits_of(vector, 2)) * (VDD - 2e-3) + 1e-3} "
+        f"IVPWR 1e-12 IVPB {vector * 1e-15}" for vector in range(4))
+    return run.analyse(cell, corner, sequence, hold, log, path)
+
+
+@pytest.mark.parametrize("slow_step, output", [(1, "rise"), (2, "fall")])
+def test_analyse_finds_the_slow_arc(tmp_path, slow_step, output):
+    result = synthetic_xor(tmp_path, slow_step, 300e-9)
+    assert result["worst_delay"] == pytest.approx(300e-9, rel=1e-6)
+    assert result[f"worst_{output}"] == pytest.approx(300e-9, rel=1e-6)
+    other = "fall" if output == "rise" else "rise"
+    assert result[f"worst_{other}"] == pytest.approx(100e-9, rel=1e-6)
+    assert result["balance"] == pytest.approx(3.0, rel=1e-6)
+    assert result["levels_ok"] and result["settled_ok"] and result["all_crossed"]
+    assert result["highest_low"] == pytest.approx(1e-3)
+    assert result["lowest_high"] == pytest.approx(VDD - 1e-3)
+    assert result["leakage_max"] == pytest.approx(VDD * (1e-12 + 3e-15))
+    assert result["leakage_min"] == pytest.approx(VDD * 1e-12)
+    assert result["energy_rise"] == pytest.approx(VDD * 1e-9 * 100e-9, rel=1e-3)
+
+
+def test_analyse_reports_an_arc_that_never_switches(tmp_path):
+    result = synthetic_xor(tmp_path, 3, None)
+    assert not result["all_crossed"]
+    assert result["worst_delay"] is None
+    assert not result["settled_ok"]
+
+
+# run verdict
+
+def verdict_result(cell, levels_ok=True):
+    return {"cell": cell, "corner": "tt_025C_0v50", "levels_ok": levels_ok,
+            "settled_ok": True, "all_crossed": True}
+
+
+def hand_row(simulated=200e-9, energy=2.8e-15):
+    return {"arc": "B fall A=1", "output": "rise", "simulated": simulated, "estimate": 160e-9,
+            "swept": 170e-9, "slew": 240e-9, "slew_estimate": 230e-9,
+            "energy": energy, "load_energy": 2.5e-15}
+
+
+def hand_check(row, leakage=3.7e-12):
+    return [{"corner": "tt_025C_0v50", "arcs": [row],
+             "leakage": {"state": "00", "simulated": leakage, "estimate": 3.7e-12}}]
+
+
+def test_verdict_passes_clean_run():
+    assert run.find_failures([verdict_result("gr_xor2_1")], hand_check(hand_row())) == []
+
+
+def test_verdict_fails_our_cell_only():
+    assert run.find_failures([verdict_result("gr_maj3_1", levels_ok=False)], [])
+    assert run.find_failures([verdict_result("kit_maj3_1", levels_ok=False)], []) == []
+
+
+@pytest.mark.parametrize("row, leakage", [
+    (hand_row(simulated=400e-9), 3.7e-12),
+    (hand_row(simulated=80e-9), 3.7e-12),
+    (hand_row(energy=1.2e-15), 3.7e-12),
+    (hand_row(), 7.4e-12),
+    (hand_row(), 1.85e-12),
+])
+def test_verdict_catches_a_factor_of_two(row, leakage):
+    assert run.find_failures([verdict_result("gr_xor2_1")], hand_check(row, leakage))

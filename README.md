@@ -1,0 +1,41 @@
+# grapl
+
+grapl is a SKY130 standard-cell library of adder cells sized for a 0.5 V rail, and the Python package that draws them. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups sized for 1.8 V, and at 0.5 V and ss -40 C they stop switching. Our cells use pfet_01v8 pull-ups and nfet_01v8 pull-downs, sized per cell for 0.5 V, on the kit's 2.72 um unithd row so that they abut the kit's taps and cells.
+
+Each cell starts from a hand-written transistor schematic in `cells/`. The package places its transistors, routes them on li1 and compacts the columns with z3 and OR-Tools CP-SAT, which must agree on every optimum, then writes GDS, a Magic view and LEF. `signoff` judges what is built.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` builds the primitives (build/prim), the cells and their views (build/gds, build/mag, build/lef). It makes a Python venv in `.venv` from `pyproject.toml` on its first run. `make test` runs the unit tests, then `make`, then a whole `signoff run` of `signoff/primitives.toml` and of `signoff/grapl.toml`, and writes each stage's time to build/stage-times.txt.
+
+The tools come from the machine: Magic, Netgen, KLayout, ngspice and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and the items there are not signed off.
+
+The Python packages are those the project imports: gdstk, z3-solver, ortools and numpy, with pytest for the tests. All are served by PyPI under these names.
+
+## Cells
+
+| cell | function | devices | size (um) | kit cell |
+| --- | --- | --- | --- | --- |
+| gr_xor2_1 | X = A ^ B | 10 | see doc/cells/gr_xor2_1.md | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
+| gr_maj3_1 | X = AB + BC + CA | 12 | see doc/cells/gr_maj3_1.md | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
+
+The other cells of the specification (gr_fa_1, gr_ha_1, gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the Liberty and Verilog views, the routed block and the study are not built yet. Each has its row in `signoff/pending`.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| grapl/ | rule table, layers, primitives (devices, vias, taps), .mag and LEF writers, schematic reader, the placement, routing and compaction models and their solver wrapper, the row template and the cell generator |
+| cells/ | cell schematics (the LVS reference), and cells/prim/ for the primitives |
+| lef/ | committed LEF, held equal to build/lef by `signoff run` |
+| doc/ | datasheets (doc/cells) and the design review table |
+| signoff/ | sign-off configurations, the locked corners and limits, and the pending list |
+| sim/ | sizing and review benches |
+| tests/ | unit tests; tests/cases holds our inputs, tests/faults the planted-fault patches |
+
+The row template, routing channel and solver models are described in doc/generator.md.
