@@ -28,13 +28,8 @@ def build(name, out, spacings=compact.SPACINGS, mag=False):
     if mag:
         magic.write_mag(layout.drawing, out / "mag" / f"{name}.mag", ports=ports)
     lef.write(layout, out / "lef" / f"{name}.lef", ports)
-    counts = {
-        model: {"cost": s.cost, "z3_calls": s.z3_calls, "z3_rlimit": s.z3_rlimit,
-                "cpsat_conflicts": s.cpsat_conflicts, "cpsat_branches": s.cpsat_branches}
-        for model, s in layout.solutions.items()
-    }
     summary = {"cell": name, "width_um": layout.width / 1000, "sites": layout.width // 460,
-               "solves": counts}
+               "placements_tried": layout.tried, "placement_drawn": layout.chosen, "solves": layout.solves}
     (out / "solve" / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
     return layout
 

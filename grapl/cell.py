@@ -20,6 +20,7 @@ from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI
 from grapl.rules import rule
 
 RAILS = {"n": "VGND", "p": "VPWR"}
+PLACEMENT_TRIES = 6
 WELLS = ("VPB", "VNB")
 POLY_END = nm(rule("poly.8"))
 
@@ -158,7 +159,7 @@ class Geometry:
 def row_widths(cell, sch):
     widths = {"n": set(), "p": set()}
     for device in sch.devices:
-        widths[device.kind].add(nm(device.w))
+        widths[device.kind].add(nm(device.w / device.nf))
     for row, found in widths.items():
         if len(found) != 1:
             raise CellError(f"{cell}: the row template draws one {row} width a cell, "
@@ -296,15 +297,21 @@ class Layout:
     width: int
     pins: dict  # net -> list of li1 Rects
     directions: dict  # net -> "input" / "output"
-    solutions: dict  # model -> Solution
+    solves: dict  # model -> summed solver counts over every placement tried
+    tried: int  # placements tried
+    chosen: int  # the one drawn, counted from 0
 
 
 def generate(path, budgets, spacings=compact.SPACINGS):
     """Place, route, compact and draw the cell whose schematic is at path."""
-    from grapl.solve import solve
+    from grapl.solve import Infeasible, solve
 
     sch = schematic.read(path)
     cell = sch.name
+    lvt = sorted(device.name for device in sch.devices if device.flavour == "nfet_01v8_lvt")
+    if lvt:
+        raise CellError(f"{cell}: {', '.join(lvt)} are nfet_01v8_lvt, and lvt rows are not drawn yet "
+                        "(lvtn must keep LVTN_SIDE from both edges and start at LVTN_BOTTOM)")
     geometry = row_widths(cell, sch)
     allowed = gate_tracks(geometry.n_width, geometry.p_width)
     ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
@@ -312,35 +319,76 @@ def generate(path, budgets, spacings=compact.SPACINGS):
         if port not in sch.nets() and port not in WELLS:
             raise CellError(f"{cell}: port {port} reaches no device")
 
-    placement, placed = place.place(sch, budgets["place"])
-    elements = elements_of(placement)
-    lengths = {}
     by_name = {device.name: device for device in sch.devices}
-    for element in elements:
-        if element.kind == "gate":
-            column = element.column
-            lengths[column.name] = {row: nm(by_name[getattr(column, row).device].l)
-                                     for row in ("n", "p") if getattr(column, row) is not None}
 
-    nets = nets_of(cell, elements, ports)
-    route_model, decode_routes = route.model(cell, nets, allowed)
-    routed_solution = solve(route_model, budgets["route"])
-    chosen = decode_routes(routed_solution)
-    routes = {net.name: Routed(chosen[net.name], net) for net in nets}
-
-    shapes = element_shapes(elements, routes, geometry, lengths)
-    on_grid = [found.route.pin_columns for _, found in sorted(routes.items()) if found.route.pin_columns]
-    compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings)
-    compacted = solve(compact_model, budgets["compact"])
-    xs, sites = decode_x(compacted)
+    # Placement cannot see the channel, so the best few orders are each routed and
+    # compacted, and the narrowest cell is kept (the first on a tie). An order whose
+    # routing both solvers prove infeasible is passed over.
+    excluded = []
+    counts = {}
+    best = None
+    for attempt in range(PLACEMENT_TRIES):
+        try:
+            placement, placed = place.place(sch, budgets["place"], excluded)
+        except Infeasible:
+            break
+        tally(counts, "place", placed)
+        excluded.append([column.name for column in placement.order])
+        elements = elements_of(placement)
+        nets = nets_of(cell, elements, ports)
+        route_model, decode_routes = route.model(cell, nets, allowed)
+        try:
+            routed_solution = solve(route_model, budgets["route"])
+        except Infeasible:
+            tally(counts, "route", None)
+            continue
+        tally(counts, "route", routed_solution)
+        chosen = decode_routes(routed_solution)
+        routes = {net.name: Routed(chosen[net.name], net) for net in nets}
+        shapes = element_shapes(elements, routes, geometry, gate_lengths(elements, by_name))
+        on_grid = [found.route.pin_columns for _, found in sorted(routes.items()) if found.route.pin_columns]
+        compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings)
+        compacted = solve(compact_model, budgets["compact"])
+        tally(counts, "compact", compacted)
+        xs, sites = decode_x(compacted)
+        if best is None or sites < best[0]:
+            best = (sites, attempt, elements, shapes, xs, routes)
+    if best is None:
+        raise CellError(f"{cell}: route: none of the best {len(excluded)} placements routes "
+                        "in the channel (z3 and cp-sat agree)")
+    sites, chosen_attempt, elements, shapes, xs, routes = best
 
     drawing = draw(cell, elements, shapes, xs, sites * SITE, routes, geometry, sch)
     pins = {}
     for name in ports:
         pins[name] = [box for box in drawing.on("li1") if box.net == name]
     directions = {found.net.name: found.net.direction for found in routes.values() if found.net.direction}
-    return Layout(cell, drawing, sites * SITE, pins, directions,
-                  {"place": placed, "route": routed_solution, "compact": compacted})
+    return Layout(cell, drawing, sites * SITE, pins, directions, counts, len(excluded), chosen_attempt)
+
+
+def gate_lengths(elements, by_name):
+    """Gate length of each column's n and p finger."""
+    lengths = {}
+    for element in elements:
+        if element.kind == "gate":
+            column = element.column
+            lengths[column.name] = {row: nm(by_name[getattr(column, row).device].l)
+                                     for row in ("n", "p") if getattr(column, row) is not None}
+    return lengths
+
+
+def tally(counts, model, solution):
+    """Add one solve's counts to the cell's totals; None counts an infeasible routing."""
+    total = counts.setdefault(model, {"solves": 0, "infeasible": 0, "z3_calls": 0, "z3_rlimit": 0,
+                                      "cpsat_conflicts": 0, "cpsat_branches": 0})
+    if solution is None:
+        total["infeasible"] += 1
+        return
+    total["solves"] += 1
+    total["z3_calls"] += solution.z3_calls
+    total["z3_rlimit"] += solution.z3_rlimit
+    total["cpsat_conflicts"] += solution.cpsat_conflicts
+    total["cpsat_branches"] += solution.cpsat_branches
 
 
 def draw(cell, elements, shapes, xs, width, routes, geometry, sch):

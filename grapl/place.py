@@ -12,9 +12,10 @@ from dataclasses import dataclass
 from grapl.model import Model, Not
 from grapl.solve import Budget, SolveError, solve
 
-# gr_fa_1 (14 columns, cost 22) measured by tests/test_place.py on DATE: seed 1 took
-# 11 z3 calls, 12,178,823 rlimit and 9,527 CP-SAT conflicts, and seeds 2 to 5 took at
-# most 21,115,648 rlimit and 12,077 conflicts. The budget is about five times seed 1.
+# Set from gr_fa_1 (14 columns, cost 22), run on 2026-12-19 as solve(model(...), budget,
+# seed) with a budget far above need. Seed 1, the one place() uses, took 11 z3 calls,
+# 12,178,823 rlimit and 9,527 CP-SAT conflicts (test_full_adder_within_budget prints
+# them). Seeds 2 to 5 took at most 21,115,648 rlimit and 12,077 conflicts.
 DEFAULT_BUDGET = Budget(z3_rlimit=60_000_000, cpsat_conflicts=60_000)
 
 ROWS = ("p", "n")
@@ -136,7 +137,9 @@ def weight_of(cells):
     return max(len(cells), len(cut_nets(cells))) + 1
 
 
-def model(cell: str, columns):
+def model(cell: str, columns, excluded=()):
+    """Build the placement model; excluded holds orders (lists of column names) to leave out,
+    each together with its mirror image."""
     cells = list(columns)
     if not cells:
         raise ValueError(f"{cell}: place: no columns")
@@ -175,6 +178,12 @@ def model(cell: str, columns):
             placement.clause([Not(arc), Not(at[index, count - 1])])
             for position in range(count - 1):
                 placement.clause([Not(arc), Not(at[index, position]), at[other, position + 1]])
+
+    # orders already tried
+    index_of = {column.name: index for index, column in enumerate(cells)}
+    for order in excluded:
+        for seen in (order, list(reversed(order))):
+            placement.clause([Not(at[index_of[name], position]) for position, name in enumerate(seen)])
 
     # breaks between neighbours
     breaks = []
@@ -259,7 +268,7 @@ def model(cell: str, columns):
     return placement, decode
 
 
-def place(schematic, budget=DEFAULT_BUDGET):
-    placement, decode = model(schematic.name, columns(schematic))
+def place(schematic, budget=DEFAULT_BUDGET, excluded=()):
+    placement, decode = model(schematic.name, columns(schematic), excluded)
     solution = solve(placement, budget)
     return decode(solution), solution

@@ -28,6 +28,10 @@ class SolveError(Exception):
     pass
 
 
+class Infeasible(SolveError):
+    """Both solvers proved that the model has no solution."""
+
+
 @dataclass
 class Solution:
     cost: int
@@ -163,6 +167,9 @@ def _rlimit_count(solver, where):
 
 def _solve_z3(model, budget, seed):
     where = _where(model, "z3")
+    # z3 takes rlimit as a 32-bit count
+    if budget.z3_rlimit >= 2**32:
+        raise SolveError(f"{where}: budget of {budget.z3_rlimit} rlimit is above z3's limit of {2**32 - 1}")
     z3.set_param("smt.random_seed", seed)
     z3.set_param("sat.random_seed", seed)
     solver, variables, bounded = to_z3(model)
@@ -185,8 +192,10 @@ def _solve_z3(model, budget, seed):
         answer = solver.check()
         state["used"] += _rlimit_count(solver, where) - before
         state["calls"] += 1
-        if answer == z3.unknown:
-            reason = solver.reason_unknown()
+        # z3 checks its limit only now and then, so a call may run a little past it
+        # and still answer. The count is held to the budget here as well.
+        if answer == z3.unknown or state["used"] > budget.z3_rlimit:
+            reason = solver.reason_unknown() if answer == z3.unknown else "over budget"
             solver.pop()
             if state["used"] >= budget.z3_rlimit or reason in ("canceled", "max. resource limit exceeded"):
                 raise SolveError(f"{where}: budget of {budget.z3_rlimit} rlimit spent at bound {limit}")
@@ -205,7 +214,7 @@ def _solve_z3(model, budget, seed):
         if values is not None:
             break
         if limit >= highest:
-            raise SolveError(f"{where}: unsat at the last bound {highest}")
+            raise Infeasible(f"{where}: unsat at the last bound {highest}")
         last_unsat = limit
         if state["calls"] >= UNIT_STEPS:
             step *= 2
@@ -288,7 +297,7 @@ def _solve_cpsat(model, budget, seed):
     branches = solver.NumBranches()
 
     if status == cp_model.INFEASIBLE:
-        raise SolveError(f"{where}: infeasible")
+        raise Infeasible(f"{where}: infeasible")
     if status == cp_model.FEASIBLE:
         raise SolveError(f"{where}: optimum not proved within {budget.cpsat_conflicts} conflicts")
     if status == cp_model.MODEL_INVALID:
@@ -307,7 +316,16 @@ def _solve_cpsat(model, budget, seed):
 
 
 def solve(model: Model, budget: Budget, seed: int = 1) -> Solution:
-    cost, values, calls, used, trace = _solve_z3(model, budget, seed)
+    try:
+        cost, values, calls, used, trace = _solve_z3(model, budget, seed)
+    except Infeasible as unsat:
+        # CP-SAT must prove it too, so that a caller may trust the Infeasible
+        try:
+            _solve_cpsat(model, budget, seed)
+        except Infeasible:
+            raise unsat from None
+        raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
+                         f"z3 is unsat at every bound, cp-sat found a solution") from None
     cpsat_cost, _, conflicts, branches = _solve_cpsat(model, budget, seed)
     if cost != cpsat_cost:
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "

@@ -13,9 +13,9 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.425 1.445 1.755 1.615 ;
-        RECT 3.285 1.445 3.615 1.615 ;
-        RECT 3.365 1.445 3.535 1.955 ;
+        RECT 1.905 1.185 2.235 1.355 ;
+        RECT 1.985 1.105 2.155 1.615 ;
+        RECT 3.355 1.185 3.685 1.355 ;
     END
   END A
   PIN B
@@ -23,10 +23,10 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.205 1.105 4.535 1.275 ;
-        RECT 4.285 0.765 4.455 1.275 ;
-        RECT 4.285 1.105 4.935 1.275 ;
-        RECT 4.685 1.105 5.015 1.275 ;
+        RECT 0.525 1.185 0.855 1.355 ;
+        RECT 0.605 1.105 0.775 1.615 ;
+        RECT 0.605 1.185 1.305 1.355 ;
+        RECT 1.055 1.185 1.385 1.355 ;
     END
   END B
   PIN C
@@ -34,8 +34,8 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.365 1.445 2.695 1.615 ;
-        RECT 2.445 1.445 2.615 1.955 ;
+        RECT 2.825 1.185 3.155 1.355 ;
+        RECT 2.905 0.765 3.075 1.355 ;
     END
   END C
   PIN VGND
@@ -77,36 +77,38 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.255 0.775 0.935 ;
-        RECT 0.605 0.765 0.775 2.465 ;
+        RECT 4.745 0.255 4.915 1.015 ;
+        RECT 4.745 0.845 4.915 2.200 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 5.520 0.085 ;
         RECT 0.000 2.635 5.520 2.805 ;
-        RECT 0.945 1.105 1.275 1.275 ;
-        RECT 1.025 1.105 3.035 1.275 ;
-        RECT 1.240 -0.085 1.410 0.585 ;
-        RECT 1.240 2.135 1.410 2.805 ;
-        RECT 1.965 0.255 2.135 0.935 ;
-        RECT 1.965 1.785 2.135 2.465 ;
-        RECT 2.865 0.255 3.035 1.275 ;
-        RECT 2.865 1.105 3.035 2.465 ;
-        RECT 4.500 -0.085 4.670 0.585 ;
-        RECT 4.500 2.135 4.670 2.805 ;
-        RECT 4.980 0.255 5.150 0.935 ;
-        RECT 4.980 1.785 5.150 2.465 ;
+        RECT 0.195 0.255 0.365 0.585 ;
+        RECT 0.195 1.870 0.365 2.200 ;
+        RECT 0.870 -0.085 1.040 0.585 ;
+        RECT 0.870 1.870 1.040 2.805 ;
+        RECT 2.445 0.255 2.615 1.015 ;
+        RECT 2.445 0.845 2.615 2.200 ;
+        RECT 3.170 0.255 3.340 0.585 ;
+        RECT 3.170 1.870 3.340 2.200 ;
+        RECT 3.700 -0.085 3.870 0.585 ;
+        RECT 3.700 1.870 3.870 2.805 ;
+        RECT 3.885 0.845 4.215 1.015 ;
       LAYER met1 ;
-        RECT 1.405 1.415 1.775 1.645 ;
-        RECT 1.505 1.445 3.535 1.615 ;
-        RECT 1.865 0.735 2.235 0.965 ;
-        RECT 1.865 1.755 2.235 1.985 ;
-        RECT 1.965 0.765 5.150 0.935 ;
-        RECT 1.965 1.785 5.150 1.955 ;
-        RECT 3.265 1.415 3.635 1.645 ;
-        RECT 4.880 0.735 5.250 0.965 ;
-        RECT 4.880 1.755 5.250 1.985 ;
+        RECT 0.095 0.380 0.465 0.610 ;
+        RECT 0.095 1.920 0.465 2.150 ;
+        RECT 0.195 0.425 3.340 0.565 ;
+        RECT 0.195 1.965 3.340 2.105 ;
+        RECT 1.885 1.155 2.255 1.385 ;
+        RECT 1.985 1.200 3.605 1.340 ;
+        RECT 2.345 0.815 2.715 1.045 ;
+        RECT 2.445 0.860 4.135 1.000 ;
+        RECT 3.070 0.380 3.440 0.610 ;
+        RECT 3.070 1.920 3.440 2.150 ;
+        RECT 3.335 1.155 3.705 1.385 ;
+        RECT 3.865 0.815 4.235 1.045 ;
   END
 END gr_maj3_1
 

@@ -108,3 +108,28 @@ def test_every_case_file_is_listed():
 def test_missing_file():
     with pytest.raises(SchematicError, match="cannot read"):
         read(CASES / "no_such_cell.spice")
+
+
+INVERTER = """* inverter with one size under test
+.subckt gr_inv_t A VGND VNB VPB VPWR Y
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 {size}
+.ends
+"""
+
+
+@pytest.mark.parametrize("size, accepted", [
+    ("w=0.15 l=0.15", True), ("w=0.145 l=0.15", False),
+    ("w=0.42 l=0.15", True), ("w=0.42 l=0.145", False),
+    ("w=0.3 l=0.15 nf=2", True), ("w=0.29 l=0.15 nf=2", False),
+    ("w=0.42 l=0.15 nf=1", True), ("w=0.42 l=0.15 nf=0", False),
+    ("w=0.425 l=0.15", True), ("w=0.4225 l=0.15", False),
+])
+def test_size_limits(tmp_path, size, accepted):
+    path = tmp_path / "gr_inv_t.spice"
+    path.write_text(INVERTER.format(size=size))
+    if accepted:
+        assert len(read(path).devices) == 2
+    else:
+        with pytest.raises(SchematicError, match=f"^{path}:4: "):
+            read(path)

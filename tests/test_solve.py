@@ -134,6 +134,20 @@ def test_z3_budget_of_one_step():
         solve(pigeons(6), Budget(z3_rlimit=1, cpsat_conflicts=100_000))
 
 
+def test_z3_budget_exactly_spent():
+    model = cover_model(2, 3)
+    used = solve(model, PLENTY).z3_rlimit
+    assert solve(model, Budget(z3_rlimit=used, cpsat_conflicts=100_000)).z3_rlimit == used
+    with pytest.raises(SolveError, match=f"z3: budget of {used - 1} rlimit spent"):
+        solve(model, Budget(z3_rlimit=used - 1, cpsat_conflicts=100_000))
+
+
+def test_z3_budget_above_its_counter():
+    with pytest.raises(SolveError, match="z3: budget of 4294967296 rlimit is above"):
+        solve(cover_model(1, 2), Budget(z3_rlimit=2**32, cpsat_conflicts=100_000))
+    assert solve(cover_model(1, 2), Budget(z3_rlimit=2**32 - 1, cpsat_conflicts=100_000)).cost == 1
+
+
 def test_z3_empty_budget():
     with pytest.raises(SolveError, match="z3: budget of 0 rlimit spent before bound"):
         solve(cover_model(1, 2), Budget(z3_rlimit=0, cpsat_conflicts=100_000))
@@ -158,7 +172,14 @@ def test_cpsat_optimum_not_proved():
     model.minimize([((pigeon * hole) % 7, sits[pigeon, hole]) for pigeon in range(holes) for hole in range(holes)])
     with pytest.raises(SolveError, match=r"^gr_test: place: cp-sat: optimum not proved within 1 conflicts$"):
         solving._solve_cpsat(model, Budget(z3_rlimit=1, cpsat_conflicts=1), 1)
-    assert solving._solve_cpsat(model, PLENTY, 1)[0] == 4
+    solution = solve(model, PLENTY)
+    assert solution.cost == 4
+
+    # the measured count is enough, one fewer is not
+    used = solution.cpsat_conflicts
+    assert solving._solve_cpsat(model, Budget(z3_rlimit=1, cpsat_conflicts=used), 1)[0] == 4
+    with pytest.raises(SolveError, match=f"within {used - 1} conflicts"):
+        solving._solve_cpsat(model, Budget(z3_rlimit=1, cpsat_conflicts=used - 1), 1)
 
 
 @pytest.mark.parametrize("side, message", [

@@ -1,0 +1,7 @@
+* nand2 with an n stack of two
+.subckt nand2 A B VGND VNB VPB VPWR Y
+XN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+.ends

@@ -1,8 +1,8 @@
 # Second review of the plan: five cases
 
-A second reading of the plan raised five cases, none of them simulated at the time. Each was run here with the shortest bench or layout check that shows it. The benches, test cells and runner are in sim/review, the test-cell and lvtn.9 inputs in tests/cases/review. Every figure below comes from `.venv/bin/python sim/review/run.py` (all cases) on 2026-12-19, with ngspice 45, the combined models, `.option scale=1e-6 method=gear` and one thread per run. All circuits are schematics with estimated junction areas (0.29 um contacted diffusion per terminal) and no wiring, so the figures show the effects, not a cell's final numbers.
+A second reading of the plan raised five cases, none of them simulated at the time. Each was run here with the shortest bench or layout check that shows it. The benches, test cells and runner are in sim/review, the test-cell and lvtn.9 inputs in tests/cases/review. Every figure below comes from `.venv/bin/python sim/review/run.py` (all cases) on 2026-12-19, with ngspice 45, the combined models, `.option scale=1e-6 method=gear` and one thread per run. All circuits are schematics with estimated junction areas (0.29 um contacted diffusion per terminal) and no wiring, so the figures show the effects, not a cell's final numbers. The measurements have their own tests (`.venv/bin/python -m pytest sim/review/test_review.py`, 29 passed).
 
-The transmission-gate adders are ours, drawn in sim/review/cells.spice. `fa_tg20` is the 20-transistor TG adder named in "A review of one-bit full adder designs in static and dynamic styles", section 2.5: inverters on A, B, CIN and P = A ^ B (8 devices) and six transmission gates (12 devices), with SUM = P ? CIN_N : CIN and COUT = P ? CIN : A. Every TG is nfet_01v8_lvt W 0.42 with pfet_01v8 W 0.84, and so is every inverter. `fa_tg24` is the fix: SUM_N = CIN ? P : P_N and COUT_N = P ? CIN_N : A_N, each followed by an inverter, 24 devices. Both adders were first run through all eight vectors (5 us each at tt), and every SUM and COUT level ended within 0.1 mV of its rail. The input buffer `buf2` is two static CMOS inverters (nfet_01v8 W 0.84, pfet_01v8 W 0.42) on their own supply.
+The transmission-gate adders are ours, drawn in sim/review/cells.spice. `fa_tg20` is the 20-transistor TG adder named in "A review of one-bit full adder designs in static and dynamic styles", section 2.5: inverters on A, B, CIN and P = A ^ B (8 devices) and six transmission gates (12 devices), with SUM = P ? CIN_N : CIN and COUT = P ? CIN : A. The paper's figure is lost from the text we hold, so this is the usual form with that device count. Every TG is nfet_01v8_lvt W 0.42 with pfet_01v8 W 0.84, and so is every inverter. `fa_tg24` is the fix: SUM_N = CIN ? P : P_N and COUT_N = P ? CIN_N : A_N, each followed by an inverter, 24 devices. Both adders were first run through all eight vectors (5 us each at tt), and every SUM and COUT level ended within 0.1 mV of its rail. The input buffer `buf2` is two static CMOS inverters (nfet_01v8 W 0.84, pfet_01v8 W 0.42) on their own supply.
 
 ## Case 1: energy and delay taken from the inputs
 
