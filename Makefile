@@ -1,5 +1,6 @@
 # grapl: primitives, cells and their views, and sign-off
 PYTHON ?= .venv/bin/python
+VENV_STAMP = .venv/installed
 BUILD ?= build
 CELLS ?= gr_xor2_1 gr_maj3_1
 
@@ -10,27 +11,27 @@ export PYTHONPATH := $(CURDIR)
 all: prims cells mag
 
 # the Python packages, in a venv of this checkout
-$(PYTHON): pyproject.toml
+$(VENV_STAMP): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -e ".[test]"
-	touch $(PYTHON)
+	touch $(VENV_STAMP)
 
-prims: $(PYTHON)
+prims: $(VENV_STAMP)
 	$(PYTHON) -m grapl.prims $(BUILD)/prim
 
 # GDS, LEF and solver counts of the cells; the Magic views are a step of their own
-cells: $(PYTHON)
+cells: $(VENV_STAMP)
 	$(PYTHON) -m grapl.build --out $(BUILD) $(CELLS)
 
-mag: $(PYTHON)
+mag: $(VENV_STAMP)
 	$(PYTHON) -m grapl.build --out $(BUILD) --mag $(CELLS)
 
 # copy the built LEF over the committed views, after a change that moves them
 views: cells
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
-unit: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+unit: $(VENV_STAMP)
+	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/primitives.toml

@@ -501,7 +501,7 @@ def hand_check(result, corner):
 
 # device currents
 
-# Sizes that the datasheets compare: the nfet at three lengths, the pfet at three widths
+# Sizes that the datasheets compare: the nfet at three lengths, the pfet at four widths
 # and one longer length, and the lvt nfet that the row template allows.
 DEVICE_SIZES = (
     ("sky130_fd_pr__nfet_01v8", 0.42, 0.15),
@@ -513,8 +513,10 @@ DEVICE_SIZES = (
     ("sky130_fd_pr__nfet_01v8", 0.42, 0.3),
     ("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15),
     ("sky130_fd_pr__pfet_01v8", 0.42, 0.15),
+    ("sky130_fd_pr__pfet_01v8", 0.55, 0.15),
     ("sky130_fd_pr__pfet_01v8", 0.65, 0.15),
     ("sky130_fd_pr__pfet_01v8", 1.0, 0.15),
+    ("sky130_fd_pr__pfet_01v8", 0.55, 0.18),
     ("sky130_fd_pr__pfet_01v8", 0.65, 0.18),
 )
 

@@ -1,0 +1,145 @@
+Design review
+=============
+
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the first slice turned up (B1 to B3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - nsdm over the lower half up to 1.36 um comes 0.035 um from the nsdm of the kit's tap cell, and the kit deck reports nsdm.1, nsdm.2 and psdm.2.
+     - high
+     - The row template uses the kit's row edges: nwell 1.305 to 2.91 um, nsdm -0.19 to 1.015 um, psdm 1.355 to 2.91 um (grapl/template.py).
+     - ``signoff run signoff/grapl.toml``, check abutment, item rows_2.72um, which places gr_xor2_1 and gr_maj3_1 beside each other and three kit cells in every flip. It passes.
+   * - R2
+     - ORFS's repair steps resize and swap the five full adders, which share function and pins, so a style can vanish from the block.
+     - high
+     - dont_touch on every gr\_ instance, no pin swapping or port buffering, one footprint per cell.
+     - Not built yet: comes with the routed block, with a test that compares the gr\_ instances of the final and synthesised netlists, and signoff's routed check (pending row grapl:routed:run).
+   * - R3
+     - An all-lvt cell with lvtn to its edge beside a cell with lvtn 0.19 um inside leaves 0.19 um where lvtn.2 asks for 0.38 um.
+     - medium
+     - Every cell keeps lvtn 0.38 um inside both side edges (LVTN_SIDE, raised from 0.19 um by S3), which also covers this case.
+     - Not built yet: no cell uses nfet_01v8_lvt, and the generator refuses one until it draws lvtn (tests/test_cell.py). Abutment will cover it once an lvt cell exists.
+   * - R4
+     - The study took its input slew from each cell's own table, and the kit cells have no 0.5 V table.
+     - medium
+     - One straight ramp per corner for every cell, 20 ns at tt and 1 us at ss.
+     - Not built yet: comes with the study's delay bench (pending row grapl-study:delay). The sizing bench (sim/size/run.py) already drives every cell with these ramps.
+   * - R5
+     - Dropping a diffusion non-overlap merges two nets' diffusions, which DRC does not flag.
+     - high
+     - The fault drops the licon-to-gate constraint (licon.11) from the compaction model instead, which slides gates onto contacts (tests/faults/compact_licon_gate.patch).
+     - tests/test_fault_compact.py shows that the patched build differs and puts a diffusion licon on poly. In signoff the fault is caught by lvs (entry compact_licon_gate_lvs). Its drc catch is open as a tool row (B2).
+   * - R6
+     - An nfet_01v8 pass node reaches only 0.22 V at tt, characterisation's 50 % measures never trigger, and ``make`` stops.
+     - high
+     - Settled levels are checked before arcs, and a failing cell gets Liberty without timing. S5 shows that CPL with cross-coupled pull-ups reaches full swing.
+     - Not built yet: comes with characterisation (pending rows grapl:liberty:run and grapl:arcs:run) and gr_fa_cpl_1.
+   * - R7
+     - Every carry-select sum passes through the kit's mux2_1, whose output is 0.24 V after 2 ms at ss -40 C.
+     - medium
+     - The multiplexer is built from gr_xor2_1 and gr_ha_1, and kit cells in the block are taps, fill, decap and ties only.
+     - Not built yet: comes with the block and its 0.5 V ngspice run (pending row grapl:routed:run).
+   * - R8
+     - Lowering the li1 enclosure of mcon or the 0.06 um met1 enclosure writes the same GDS, because minimum area stretches them back.
+     - medium
+     - The fault lowers the 0.03 um met1 enclosure on the sides that minimum area does not stretch (tests/faults/via_enclosure.patch).
+     - ``signoff run signoff/primitives.toml``, check faults: caught by drc:grp_via_li1_met1/791_m1.4. tests/test_fault_via.py shows that only the stack's met1 changes.
+   * - R9
+     - z3 Optimize over coordinates, and a permutation model, did not finish on gr_fa_1's 14 p-devices.
+     - high
+     - The path model with successor and flip literals, z3 as cost-bounded satisfiability and CP-SAT with AddCircuit (grapl/place.py).
+     - tests/test_place.py places gr_fa_1's 28 devices with both solvers within DEFAULT_BUDGET. The plan asked for the budget to come from gr_fa_cpl_1, which is not built yet.
+   * - R10
+     - A fixed 20 us step made the minimum-supply bisection measure the step.
+     - high
+     - Each vector must settle within 10 % of the rails and stay there within 2 ms, in one ngspice process per cell.
+     - Not built yet: comes with the study (pending row grapl-study:minimum_supply).
+   * - R11
+     - Characterising eight cells takes about 18 minutes on 2 cores, over its budget.
+     - medium
+     - One ngspice process per cell and corner, and a budget of 19 minutes.
+     - Not built yet: comes with characterisation. CI prints each stage's time (build/stage-times.txt).
+   * - R12
+     - Building the last three cells after the first five pass needs two sign-off runs, about 77 minutes in one CI run.
+     - medium
+     - Two stages, central cells first.
+     - Not built yet: signoff/central.toml comes with the other central cells. CI prints each stage's time.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each was run at one corner or checked with one small layout (sim/review, reports/review_cases.md), and its benches run in ``make unit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The study counts only VPWR's energy. In a transmission-gate adder the ideal CIN source charges COUT's load (3.2 fJ per CIN rise at tt), and the ideal ramp makes the cell 3 to 4.6 times too fast. It held.
+     - high
+     - Every input of every cell is driven through the same static CMOS buffer, and the energy the cell takes through its inputs is counted.
+     - Not built yet: the rule is in the study's pending rows (grapl-study:delay, grapl-study:energy).
+   * - S2
+     - The 20-device transmission-gate adder passes CIN to COUT, so its CIN pin capacitance depends on the load: 4.7 fF alone, 28.8 fF at the head of a four-bit chain. Liberty cannot state that. It held.
+     - high
+     - Restoring inverters on SUM and COUT (24 devices). The pin capacitance is then 1.8 fF in every setting.
+     - Not built yet: the rule is in gr_fa_tg_1's pending rows.
+   * - S3
+     - lvtn 0.19 um inside the side edges comes 0.265 um from an abutted kit cell's hvtp, under lvtn.9's 0.38 um. It held, and neither deck that signoff runs sees it (B3).
+     - medium
+     - lvtn at least 0.38 um inside both side edges (LVTN_SIDE in grapl/template.py).
+     - sim/review/lvtn_hvtp.py finds it and passes the fix. No cell uses lvt yet (pending row grapl-drc:lvtn.9).
+   * - S4
+     - lvtn with no vertical margin gives 0.11 um between mirrored rows, where lvtn.2 asks for 0.38 um. It held (KLayout's deck reports it).
+     - medium
+     - lvtn from 0.19 um above the bottom edge, so lvt gates start at 0.37 um (LVTN_BOTTOM).
+     - sim/review runs both decks on mirrored and offset pairs. No cell uses lvt yet.
+   * - S5
+     - The plan expects gr_fa_cpl_1 to miss the swing, and a cell in pending blocks every release. Without pull-ups the pass nodes reach 0.25 to 0.34 V at tt. With cross-coupled pfet_01v8 pull-ups every node is within 0.5 mV of the rails at both corners, so the miss is not inherent.
+     - high
+     - gr_fa_cpl_1 gets cross-coupled pfet_01v8 pull-ups (32 devices, pull-ups at least 0.42/0.15 um).
+     - Not built yet: the rule is in gr_fa_cpl_1's pending rows.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Every kit cell draws hvtp up to its top edge. With none in our cells, signoff's abutment check found hvtp.1 and hvtp.2 at the VPWR boundary between mirrored rows, where two kit cells' hvtp met corner to corner beside ours.
+     - high
+     - A full-width hvtp band of 0.38 um along the top edge, with our p gates hvtp.4 below it, so the p row ends at 2.16 um and holds at most 0.55 um with two gate-contact tracks (doc/generator.md).
+     - ``signoff run signoff/grapl.toml``, check abutment, item rows_2.72um.
+   * - B2
+     - signoff counts a fault's new per-rule DRC items only when the clean run has no error item. While six cells are unbuilt, the compaction fault's licon.5 and licon.11 errors in gr_xor2_1 are not counted.
+     - medium
+     - None in the project. The fault entry stays as the plan names it.
+     - Pending row grapl:faults:compact_licon_gate (tool). tests/test_fault_compact.py and the lvs entry stand in.
+   * - B3
+     - The KLayout deck has no lvtn.9 rule, and Magic's version compares lvt and hvt gates, not lvtn as drawn.
+     - medium
+     - None in signoff. Our own check is sim/review/lvtn_hvtp.py.
+     - Pending row grapl-drc:lvtn.9 (tool), until an lvt cell exists and the check runs on it.

@@ -19,10 +19,12 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 
 ## Cells
 
-| cell | function | devices | size (um) | kit cell |
+| cell | function | devices | size (um) | kit cell (um) |
 | --- | --- | --- | --- | --- |
-| gr_xor2_1 | X = A ^ B | 10 | see doc/cells/gr_xor2_1.md | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
-| gr_maj3_1 | X = AB + BC + CA | 12 | see doc/cells/gr_maj3_1.md | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
+| gr_xor2_1 | X = A ^ B | 10 | 5.06 x 2.72 | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
+| gr_maj3_1 | X = AB + BC + CA | 12 | 5.52 x 2.72 | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
+
+The sizes are those of `make cells` on 2026-12-19. Our cells are 1.5 to 1.6 times as wide as the kit's. The generated channel holds three li1 tracks under the hvtp band, so some nets jump on met1, and every pin column sits on the router's grid. Each datasheet in doc/cells gives the figures at 0.5 V.
 
 The other cells of the specification (gr_fa_1, gr_ha_1, gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the Liberty and Verilog views, the routed block and the study are not built yet. Each has its row in `signoff/pending`.
 
