@@ -9,8 +9,9 @@ from grapl import cell, compact, lef, magic, schematic
 from grapl.place import DEFAULT_BUDGET
 from grapl.solve import Budget, SolveError
 
-# Budgets for the routing and compaction models. Measured on gr_xor2_1 and gr_maj3_1
-# (see doc/cells): route used under 10,000 rlimit and 0 conflicts, compact under 200,000.
+# Budgets for the routing and compaction models, per solve. On gr_xor2_1 and gr_maj3_1 the
+# largest routing solve used under 30,000 rlimit and the largest compaction under 300,000,
+# with no more than a few CP-SAT conflicts (build/solve/NAME.json gives the totals).
 BUDGETS = {
     "place": DEFAULT_BUDGET,
     "route": Budget(z3_rlimit=20_000_000, cpsat_conflicts=100_000),

@@ -339,8 +339,8 @@ def generate(path, budgets, spacings=compact.SPACINGS):
         route_model, decode_routes = route.model(cell, nets, allowed)
         try:
             routed_solution = solve(route_model, budgets["route"])
-        except Infeasible:
-            tally(counts, "route", None)
+        except Infeasible as proof:
+            tally(counts, "route", None, proof.counts)
             continue
         tally(counts, "route", routed_solution)
         chosen = decode_routes(routed_solution)
@@ -377,12 +377,14 @@ def gate_lengths(elements, by_name):
     return lengths
 
 
-def tally(counts, model, solution):
-    """Add one solve's counts to the cell's totals; None counts an infeasible routing."""
+def tally(counts, model, solution, proof=None):
+    """Add one solve's counts to the cell's totals; with no solution, the counts of an infeasibility proof."""
     total = counts.setdefault(model, {"solves": 0, "infeasible": 0, "z3_calls": 0, "z3_rlimit": 0,
                                       "cpsat_conflicts": 0, "cpsat_branches": 0})
     if solution is None:
         total["infeasible"] += 1
+        for key, value in (proof or {}).items():
+            total[key] += value
         return
     total["solves"] += 1
     total["z3_calls"] += solution.z3_calls

@@ -29,7 +29,11 @@ class SolveError(Exception):
 
 
 class Infeasible(SolveError):
-    """Both solvers proved that the model has no solution."""
+    """Both solvers proved that the model has no solution; counts holds what the proofs used."""
+
+    def __init__(self, message, counts=None):
+        super().__init__(message)
+        self.counts = counts or {}
 
 
 @dataclass
@@ -214,7 +218,8 @@ def _solve_z3(model, budget, seed):
         if values is not None:
             break
         if limit >= highest:
-            raise Infeasible(f"{where}: unsat at the last bound {highest}")
+            raise Infeasible(f"{where}: unsat at the last bound {highest}",
+                             {"z3_calls": state["calls"], "z3_rlimit": state["used"]})
         last_unsat = limit
         if state["calls"] >= UNIT_STEPS:
             step *= 2
@@ -297,7 +302,7 @@ def _solve_cpsat(model, budget, seed):
     branches = solver.NumBranches()
 
     if status == cp_model.INFEASIBLE:
-        raise Infeasible(f"{where}: infeasible")
+        raise Infeasible(f"{where}: infeasible", {"cpsat_conflicts": conflicts, "cpsat_branches": branches})
     if status == cp_model.FEASIBLE:
         raise SolveError(f"{where}: optimum not proved within {budget.cpsat_conflicts} conflicts")
     if status == cp_model.MODEL_INVALID:
@@ -322,7 +327,8 @@ def solve(model: Model, budget: Budget, seed: int = 1) -> Solution:
         # CP-SAT must prove it too, so that a caller may trust the Infeasible
         try:
             _solve_cpsat(model, budget, seed)
-        except Infeasible:
+        except Infeasible as proof:
+            unsat.counts.update(proof.counts)
             raise unsat from None
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
                          f"z3 is unsat at every bound, cp-sat found a solution") from None

@@ -256,3 +256,11 @@ def test_translators():
 
     cp, variables = to_cpsat(model)
     assert cp.Validate() == "" and set(variables) == {"first", "second"}
+
+
+def test_infeasible_carries_both_solvers_counts():
+    from grapl.solve import Infeasible
+    with pytest.raises(Infeasible) as caught:
+        solve(unsat_model(), PLENTY)
+    assert caught.value.counts["z3_calls"] >= 1 and caught.value.counts["z3_rlimit"] > 0
+    assert "cpsat_conflicts" in caught.value.counts
