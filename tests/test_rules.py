@@ -75,7 +75,7 @@ def test_selected_layer_absent_fails(decks):
         check("licon.11", 0.055, "magic", RULES, decks, select={("magic", "licon.11"): "nolayer"})
 
 
-# readings of the kit's decks, by hand
+# the parser's readings against numbers in the decks' own text
 
 def test_magic_unit_is_one_nanometre(decks):
     # cifoutput style drc: 10 nm internal units; drc scalefactor 10
