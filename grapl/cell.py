@@ -15,9 +15,11 @@ from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI
                             N_LICON_BOTTOM, NDIFF_BOTTOM, NPC_ENCLOSURE, NSDM_BOTTOM, NSDM_TOP,
                             NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, PDIFF_TOP,
                             POLY_PAD_X, POLY_PAD_Y, PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1,
-                            RAIL_OFFSET, RAIL_PITCH, ROW_MET1, SITE, TRACKS, band, check_widths, gate_tracks,
-                            stub)
+                            RAIL_OFFSET, RAIL_PITCH, ROW_MET1, SITE, TRACKS, band, check_widths,
+                            gate_tracks, stub)
 from grapl.rules import rule
+from grapl.solve import Infeasible, solve
+from grapl.vias import via_stack
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 PLACEMENT_TRIES = 6
@@ -178,7 +180,6 @@ def via_shapes(net, y, trunk):
     Stretched across, the met1 pad would come within m1.2 of a met1 run on the next track.
     The li1 of the stack is left out, because the stub, strap or pad under it covers the cut.
     """
-    from grapl.vias import via_stack
     scratch = Drawing("scratch")
     via_stack(scratch, 0.0, 0.0, net)
     return [Shape(box.layer, box.y0, y + box.x0, box.y1, y + box.x1, net, "via", band=trunk)
@@ -304,7 +305,6 @@ class Layout:
 
 def generate(path, budgets, spacings=compact.SPACINGS):
     """Place, route, compact and draw the cell whose schematic is at path."""
-    from grapl.solve import Infeasible, solve
 
     sch = schematic.read(path)
     cell = sch.name
