@@ -197,34 +197,6 @@ def write_wave(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_read_wrdata(tmp_path):
-    path = tmp_path / "wave.txt"
-    write_wave(path, ["time", "v(a)", "v(x)"], [[0, 0, 0.5], [1e-9, 0.5, 0.0]])
-    data = sizing.read_wrdata(path, ["v(a)", "v(x)"])
-    assert data["v(x)"][1] == 0.0
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "time v(a)\n0 0\n1e-9 0.5\n",
-    "time v(a) v(x)\n0 0 0.5\n",
-    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5\n",
-    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5 zero\n",
-    "time v(a) v(x)\n0 0 0.5\n1e-9 0.5 nan\n",
-    "time v(a) v(x)\n0 0 0.5\n0 0.5 0.0\n",
-])
-def test_read_wrdata_rejects_garbled(tmp_path, text):
-    path = tmp_path / "wave.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError):
-        sizing.read_wrdata(path, ["v(a)", "v(x)"])
-
-
-def test_read_wrdata_missing(tmp_path):
-    with pytest.raises(MeasureError):
-        sizing.read_wrdata(tmp_path / "none.txt", ["v(x)"])
-
-
 LEVELS = "noise\nLEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12 IVPB 2e-15\n"
 
 

@@ -6,40 +6,12 @@ function raises MeasureError rather than return a guess when its input cannot se
 """
 
 import math
-from pathlib import Path
 
 import numpy as np
 
 
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: header does not start with time")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: data[:, column] for column, name in enumerate(names)}
+from grapl.waves import WaveError as MeasureError
+from grapl.waves import read_wrdata  # noqa: F401  (the benches read waveforms through here)
 
 
 def _clip(time, values, start, stop):

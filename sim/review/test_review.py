@@ -16,7 +16,7 @@ sys.path.insert(0, str(HERE))
 
 import lvtn_layout  # noqa: E402
 from measure import (  # noqa: E402
-    MeasureError, charge, crossing, energy, rail_error, read_wrdata, settled_level, worst,
+    MeasureError, charge, crossing, energy, rail_error, settled_level, worst,
 )
 
 CASES = ROOT / "tests" / "cases" / "review"
@@ -27,30 +27,6 @@ CASES = ROOT / "tests" / "cases" / "review"
 def write(path, text):
     path.write_text(text)
     return path
-
-
-def test_read_wrdata(tmp_path):
-    wave = read_wrdata(write(tmp_path / "w.dat", "time v(a) i(v1)\n0 0 1e-9\n1e-6 0.5 1e-9\n"))
-    assert list(wave) == ["time", "v(a)", "i(v1)"]
-    assert wave["v(a)"][1] == 0.5
-
-
-def test_read_wrdata_missing(tmp_path):
-    with pytest.raises(MeasureError):
-        read_wrdata(tmp_path / "none.dat")
-
-
-@pytest.mark.parametrize("text", [
-    "time v(a)\n0 0\n1e-6 nan?\n",
-    "time v(a)\n0 0\n1e-6\n",
-    "v(a) time\n0 0\n1 1\n",
-    "time v(a)\n0 0\n0 1\n",
-    "time v(a)\n0 0\n",
-    "time v(a)\n0 0\n1e-6 inf\n",
-])
-def test_read_wrdata_garbled(tmp_path, text):
-    with pytest.raises(MeasureError):
-        read_wrdata(write(tmp_path / "w.dat", text))
 
 
 # charge and energy

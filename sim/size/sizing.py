@@ -11,46 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
-
-
-# waveform file
-
-def read_wrdata(path, names, scale="time"):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    header = lines[0].split()
-    expected = [scale, *names]
-    if [name.lower() for name in header] != [name.lower() for name in expected]:
-        raise MeasureError(f"{path}: header {header} is not {expected}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds fewer than two time points")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not increase")
-    return {name: data[:, column] for column, name in enumerate(expected)}
+from grapl.waves import WaveError as MeasureError
+from grapl.waves import read_wrdata  # noqa: F401  (the runner reads waveforms through here)
 
 
 # operating points from the log
