@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the first slice turned up (B1 to B3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the first slice turned up (B1 to B3). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -79,7 +79,7 @@ Plan review
 Second review
 -------------
 
-These cases were found by reading the plan. Each was run at one corner or checked with one small layout (sim/review, reports/review_cases.md), and its benches run in ``make unit``.
+These cases were found by reading the plan. Each was run at one corner or checked with one small layout, and the figures below come from ``.venv/bin/python sim/review/run.py`` run on 2026-12-19 (benches in sim/review, write-up in reports/review_cases.md). The tests of its measurement code run in ``make unit``.
 
 .. list-table::
    :header-rows: 1

@@ -143,3 +143,31 @@ def test_full_adder_within_budget():
         if position not in placement.breaks:
             assert placement.p[position][1] == placement.p[position + 1][0]
             assert placement.n[position][1] == placement.n[position + 1][0]
+
+
+def nand3():
+    return cell("gr_nand3_t",
+                ("XMP1", "Y", "A", "VPWR"), ("XMP2", "Y", "B", "VPWR"), ("XMP3", "Y", "C", "VPWR"),
+                ("XMN1", "Y", "A", "n1"), ("XMN2", "n1", "B", "n2"), ("XMN3", "n2", "C", "VGND"))
+
+
+def test_an_excluded_order_and_its_mirror_are_not_placed_again():
+    budget = Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000)
+    first, _ = place(nand3(), budget)
+    order = [column.name for column in first.order]
+    second, _ = place(nand3(), budget, excluded=[order])
+    again = [column.name for column in second.order]
+    assert again not in (order, list(reversed(order)))
+    assert second.cost >= first.cost
+
+
+def test_excluding_both_orders_of_two_columns_leaves_nothing():
+    from grapl.solve import Infeasible
+    with pytest.raises(Infeasible, match="gr_nand2_t: place"):
+        place(nand2(), Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000),
+              excluded=[["XMP1/XMN1", "XMP2/XMN2"]])
+
+
+def test_excluding_an_unknown_column_fails():
+    with pytest.raises(KeyError, match="XMP9"):
+        place(nand2(), DEFAULT_BUDGET, excluded=[["XMP9/XMN9", "XMP2/XMN2"]])

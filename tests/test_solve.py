@@ -264,3 +264,17 @@ def test_infeasible_carries_both_solvers_counts():
         solve(unsat_model(), PLENTY)
     assert caught.value.counts["z3_calls"] >= 1 and caught.value.counts["z3_rlimit"] > 0
     assert "cpsat_conflicts" in caught.value.counts
+
+
+def test_z3_unsat_but_cpsat_solves_is_a_disagreement(monkeypatch):
+    from grapl.solve import Infeasible
+
+    def unsat(model, budget, seed):
+        raise Infeasible("gr_xor2_1: place: z3: unsat at the last bound 12")
+
+    model = Model("gr_xor2_1", "place")
+    model.minimize([(1, model.bool("a"))])
+    monkeypatch.setattr(solving, "_solve_z3", unsat)
+    with pytest.raises(SolveError, match="z3 and cp-sat disagree") as caught:
+        solve(model, PLENTY)
+    assert not isinstance(caught.value, Infeasible)
