@@ -79,7 +79,7 @@ Plan review
 Second review
 -------------
 
-These cases were found by reading the plan. Each was run at one corner or checked with one small layout, and the figures below come from ``.venv/bin/python sim/review/run.py`` run on 2026-12-19 (benches in sim/review, write-up in reports/review_cases.md). The tests of its measurement code run in ``make unit``.
+These cases were found by reading the plan. Each was run at one corner or checked with one small layout. The figures of S1, S2 and S5 come from ``.venv/bin/python sim/review/run.py`` run on 2026-12-19, and those of S3 and S4 from ``signoff run tests/cases/review/lvtn.toml --only drc,abutment`` on each test cell on 2026-12-19 (benches in sim/review, write-up in reports/review_cases.md). The tests of the measurement code run in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -104,12 +104,12 @@ These cases were found by reading the plan. Each was run at one corner or checke
      - lvtn 0.19 um inside the side edges comes 0.265 um from an abutted kit cell's hvtp, under lvtn.9's 0.38 um. It held, and neither deck that signoff runs sees it (B3).
      - medium
      - lvtn at least 0.38 um inside both side edges (LVTN_SIDE in grapl/template.py).
-     - sim/review/lvtn_hvtp.py finds it and passes the fix. No cell uses lvt yet (pending row grapl-drc:lvtn.9).
+     - sim/review/lvtn_hvtp.py, run on the arrays that signoff's drc and abutment checks leave in build/signoff/review-lvtn-CELL, finds it and passes the fix. No cell uses lvt yet (pending row grapl-drc:lvtn.9).
    * - S4
      - lvtn with no vertical margin gives 0.11 um between mirrored rows, where lvtn.2 asks for 0.38 um. It held (KLayout's deck reports it).
      - medium
      - lvtn from 0.19 um above the bottom edge, so lvt gates start at 0.37 um (LVTN_BOTTOM).
-     - sim/review runs both decks on mirrored and offset pairs. No cell uses lvt yet.
+     - signoff's abutment check on tests/cases/review/lvtn.toml reports lvtn.2 for the three test cells with lvtn from 0.055 um and passes the fixed one. No cell uses lvt yet.
    * - S5
      - The plan expects gr_fa_cpl_1 to miss the swing, and a cell in pending blocks every release. Without pull-ups the pass nodes reach 0.25 to 0.34 V at tt. With cross-coupled pfet_01v8 pull-ups every node is within 0.5 mV of the rails at both corners, so the miss is not inherent.
      - high
@@ -143,3 +143,8 @@ Found while building
      - medium
      - None in signoff. Our own check is sim/review/lvtn_hvtp.py.
      - Pending row grapl-drc:lvtn.9 (tool), until an lvt cell exists and the check runs on it.
+   * - B4
+     - A check of each of the project's own tests against a planted bug in a copy found tests that could not fail. The tap and via stand-ins counted the labels of a one-label wire. The sizing run's extremes survived wrong picks, because every state had the same level and leakage. The lvtn.9 check's closest distance, the rule-table tolerance, the summed solver counts and the narrowest-placement choice were never compared with anything. pytest.approx's default absolute tolerance of 1e-12 let every leakage, charge and energy figure pass, and so hid a synthetic current wave that drew charge on a ramp before each edge. The review runner also ran the kit's decks on its own placements of kit cells.
+     - high
+     - Each test now asserts the whole result, with unequal values in both orders, and figures under 1e-9 are compared with abs=0. The review cases 3 and 4 take their evidence from signoff runs.
+     - tests/test_magic.py (whole node sets, five cut-away wires), tests/test_size.py (test_analyse_reports_every_extreme, forward and reversed), sim/review/test_lvtn_closest.py, tests/test_rules.py (offsets of 2e-6 and 5e-7 um), tests/test_cell_counts.py (separate solves of gr_xor2_1 with its two infeasible routings, and forced widths in both orders), tests/test_review_config.py.

@@ -1,10 +1,8 @@
-"""Reads a hand-written cell schematic (one .subckt of kit MOSFETs) into devices and nets.
+"""Reader for the schematic in cells/ of one cell (one .subckt of kit MOSFETs)."""
 
-Sizes are in um, as in a deck with `.option scale=1e-6`. A value with a SPICE suffix is
-scaled as SPICE does and the result is read as um, so 420000u is 0.42 um while 420n
-is far under the minimum width and is rejected. Anything the reader does not know is
-an error that names the file and line.
-"""
+# Sizes are in um, as in a deck with `.option scale=1e-6`. A value with a SPICE suffix
+# is scaled as SPICE does and the result is read as um, so 420000u is 0.42 um while 420n
+# is far under the minimum width and is rejected.
 
 import re
 from dataclasses import dataclass

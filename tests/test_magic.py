@@ -11,6 +11,7 @@ import pytest
 from grapl.magic import MagError, resolve, write_mag
 from grapl.prims import ports, primitives, via_primitive
 from grapl.shapes import Drawing, Label, Rect
+from grapl.taps import ntap, ptap
 
 RCFILE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
@@ -39,6 +40,23 @@ for name, ours, theirs in json.loads(sys.argv[1]):
             result[f"{name} {key[0]}/{key[1]}"] = extra.area()
 print(json.dumps(result))
 """
+
+
+# every node Magic extracts from a wire primitive, the substrate included
+WIRES = {
+    "grp_via_li1_met1": {"A": 1, "VSUBS": 1},
+    "grp_ntap": {"VPB": 1, "VSUBS": 1},
+    "grp_ptap": {"VNB": 1},
+}
+
+# wire primitives with layers cut away, none of which may pass as one net
+CUT = {
+    "grp_via_li1_met1_without_mcon": (via_primitive, ["mcon"]),
+    "grp_ntap_without_licon": (ntap, ["licon"]),
+    "grp_ntap_without_licon_tap": (ntap, ["licon", "tap"]),
+    "grp_ptap_without_licon": (ptap, ["licon"]),
+    "grp_ptap_without_licon_tap": (ptap, ["licon", "tap"]),
+}
 
 
 def run_magic(folder, script):
@@ -89,11 +107,15 @@ def round_trip(tmp_path_factory):
     sliver.write_gds(folder / "sliver.gds")
     script.append("load sliver\ngds write magic_sliver.gds\n")
 
-    # wire primitives, and a via stack without its cut
-    for name in ("grp_via_li1_met1", "grp_ntap", "grp_ptap"):
+    # wire primitives, and each with a layer cut away
+    for name in WIRES:
         script.append(f"load {name}\nextract all\n")
-    write_mag(without(via_primitive(), "mcon", "open_via"), folder / "open_via.mag")
-    script.append("load open_via\nextract all\n")
+    for name, (drawing, layers) in CUT.items():
+        cut = drawing()
+        for layer in layers:
+            cut = without(cut, layer, name)
+        write_mag(cut, folder / f"{name}.mag")
+        script.append(f"load {name}\nextract all\n")
 
     log = run_magic(folder, "".join(script))
     names = [d.name for d in drawings] + ["sliver"]
@@ -114,16 +136,23 @@ def test_comparison_sees_a_sliver(round_trip):
     assert differences == {"sliver 67/20": 5 * 330}
 
 
-@pytest.mark.parametrize("name, label", [("grp_via_li1_met1", "A"), ("grp_ntap", "VPB"), ("grp_ptap", "VNB")])
-def test_wire_primitive_is_one_net(name, label, round_trip):
+@pytest.mark.parametrize("name", WIRES)
+def test_wire_primitive_is_one_net(name, round_trip):
     # stands in for LVS, which signoff refuses on a schematic with no device
     folder, _ = round_trip
-    assert nodes(folder / f"{name}.ext").get(label) == 1
+    assert nodes(folder / f"{name}.ext") == WIRES[name]
+
+
+@pytest.mark.parametrize("name", CUT)
+def test_cut_wire_is_not_one_net(name, round_trip):
+    folder, _ = round_trip
+    wire = name.split("_without")[0]
+    assert nodes(folder / f"{name}.ext") != WIRES[wire]
 
 
 def test_open_via_is_two_nets(round_trip):
     folder, _ = round_trip
-    assert nodes(folder / "open_via.ext").get("A") == 2
+    assert nodes(folder / "grp_via_li1_met1_without_mcon.ext").get("A") == 2
 
 
 def test_missing_ext_fails(tmp_path):

@@ -35,22 +35,29 @@ def case_decks(klayout=None, magic=None):
 
 # the table
 
+OFFSET_NAMES = ["poly.2", "li.5", "li.6", "m1.6", "poly.7", "licon.11", "licon.9", "psdm.5a",
+                "lvtn.9", "lvtn.4b", "hvtp.3", "nsd.10b"]
+
+
 @pytest.mark.parametrize("name", sorted(RULES))
 def test_entry_matches_its_deck(name, decks):
     value, deck = RULES[name]
     check(name, value, deck, RULES, decks)
 
 
-@pytest.mark.parametrize(
-    "name",
-    ["poly.2", "li.5", "li.6", "m1.6", "poly.7", "licon.11", "licon.9", "psdm.5a",
-     "lvtn.9", "lvtn.4b", "hvtp.3", "nsd.10b"],
-)
-@pytest.mark.parametrize("offset", [-0.005, 0.005])
+@pytest.mark.parametrize("name", OFFSET_NAMES)
+@pytest.mark.parametrize("offset", [-0.005, -2e-6, 2e-6, 0.005])
 def test_value_just_off_fails(name, offset, decks):
     value, deck = RULES[name]
     with pytest.raises(RuleMismatch):
         check(name, value + offset, deck, RULES, decks)
+
+
+@pytest.mark.parametrize("name", OFFSET_NAMES)
+@pytest.mark.parametrize("offset", [-5e-7, 5e-7])
+def test_value_within_rounding_passes(name, offset, decks):
+    value, deck = RULES[name]
+    check(name, value + offset, deck, RULES, decks)
 
 
 @pytest.mark.parametrize("deck", ["klayout", "magic"])

@@ -1,4 +1,4 @@
-"""Tests of the sizing-run measurements in sim/size."""
+# Sizing-run measurements in sim/size.
 
 import importlib.util
 import math
@@ -286,9 +286,10 @@ def synthetic_xor(tmp_path, slow_step, slow_delay):
             continue
         half = start + ramp / 2 + delay
         draw = 1e-9 if new > level else 0.0
+        add(half - move - 1e-12, after, level)
         add(half - move, after, level, draw)
         add(half + move, after, new, draw)
-        add(half + move + 1e-9, after, new)
+        add(half + move + 1e-12, after, new)
         level = new
     add(len(sequence) * hold, 0, level)
 
@@ -312,9 +313,9 @@ def test_analyse_finds_the_slow_arc(tmp_path, slow_step, output):
     assert result["levels_ok"] and result["settled_ok"] and result["all_crossed"]
     assert result["highest_low"] == pytest.approx(1e-3)
     assert result["lowest_high"] == pytest.approx(VDD - 1e-3)
-    assert result["leakage_max"] == pytest.approx(VDD * (1e-12 + 3e-15))
-    assert result["leakage_min"] == pytest.approx(VDD * 1e-12)
-    assert result["energy_rise"] == pytest.approx(VDD * 1e-9 * 100e-9, rel=1e-3)
+    assert result["leakage_max"] == pytest.approx(VDD * (1e-12 + 3e-15), rel=1e-9, abs=0)
+    assert result["leakage_min"] == pytest.approx(VDD * 1e-12, rel=1e-9, abs=0)
+    assert result["energy_rise"] == pytest.approx(VDD * 1e-9 * 100e-9, rel=1e-3, abs=0)
 
 
 def test_analyse_reports_an_arc_that_never_switches(tmp_path):
@@ -322,6 +323,100 @@ def test_analyse_reports_an_arc_that_never_switches(tmp_path):
     assert not result["all_crossed"]
     assert result["worst_delay"] is None
     assert not result["settled_ok"]
+
+
+# every extreme of the analysis, with each arc and vector its own figures, in two orders
+
+DELAYS = [120e-9, 180e-9, 90e-9, 300e-9, 150e-9, 210e-9, 240e-9, 110e-9]
+MOVES = [50e-9, 70e-9, 40e-9, 55e-9, 60e-9, 45e-9, 90e-9, 65e-9]
+LOW_LEVELS = [1e-3, 4e-3]
+HIGH_LEVELS = [VDD - 2e-3, VDD - 6e-3]
+BODY_LEAKS = [3e-15, 1e-15, 4e-15, 2e-15]
+
+
+def synthetic_orders(reverse):
+    sequence = run.arc_sequence(2)
+    delays, moves = list(DELAYS), list(MOVES)
+    lows, highs, leaks = list(LOW_LEVELS), list(HIGH_LEVELS), list(BODY_LEAKS)
+    if reverse:
+        sequence, delays, moves = sequence[::-1], delays[::-1], moves[::-1]
+        lows, highs, leaks = lows[::-1], highs[::-1], leaks[::-1]
+    levels = {0: lows[0], 3: lows[1], 1: highs[0], 2: highs[1]}
+    return sequence, delays, moves, levels, leaks
+
+
+def synthetic_each_own(tmp_path, reverse):
+    """An ideal XOR whose output moves linearly, each step with its own delay and transition
+    time, and each vector with its own settled level and body leakage."""
+    sequence, delays, moves, levels, leaks = synthetic_orders(reverse)
+    cell = run.CELLS["gr_xor2_1"]
+    corner = run.CORNERS["tt_025C_0v50"]
+    hold, ramp = 4e-6, corner.ramp
+    times, a, b, x, current = [], [], [], [], []
+
+    def add(when, vector, out, draw=0.0):
+        times.append(when)
+        a.append((vector & 1) * VDD)
+        b.append((vector >> 1 & 1) * VDD)
+        x.append(out)
+        current.append(1e-12 + draw)
+
+    level = 0.0
+    add(0.0, 0, level)
+    for index in range(1, len(sequence)):
+        before, after = sequence[index - 1], sequence[index]
+        start = index * hold
+        new = run.xor(run.bits_of(after, 2)) * VDD
+        add(start, before, level)
+        add(start + ramp, after, level)
+        half = start + ramp / 2 + delays[index - 1]
+        move = moves[index - 1]
+        draw = 1e-9 if new > level else 0.0
+        add(half - move - 1e-12, after, level)
+        add(half - move, after, level, draw)
+        add(half + move, after, new, draw)
+        add(half + move + 1e-12, after, new)
+        level = new
+    add(len(sequence) * hold, 0, level)
+
+    path = tmp_path / "wave.txt"
+    rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
+    write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
+    log = "\n".join(f"LEVEL {vector} X {levels[vector]} IVPWR 1e-12 IVPB {leaks[vector]}" for vector in range(4))
+    return run.analyse(cell, corner, sequence, hold, log, path), (sequence, delays, moves, levels, leaks)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_analyse_reports_every_extreme(tmp_path, reverse):
+    result, (sequence, delays, moves, levels, leaks) = synthetic_each_own(tmp_path, reverse)
+    rising = [run.xor(run.bits_of(vector, 2)) == 1 for vector in sequence[1:]]
+    rise_delays = [delay for delay, up in zip(delays, rising) if up]
+    fall_delays = [delay for delay, up in zip(delays, rising) if not up]
+    assert len(result["arcs"]) == len(delays)
+
+    # the extreme is never the first row, and differs from the other extreme
+    assert max(delays) != delays[0] and max(moves) != moves[0]
+    assert result["worst_delay"] == pytest.approx(max(delays), rel=1e-6)
+    assert result["worst_rise"] == pytest.approx(max(rise_delays), rel=1e-6)
+    assert result["worst_fall"] == pytest.approx(max(fall_delays), rel=1e-6)
+    assert result["balance"] == pytest.approx(max(max(rise_delays), max(fall_delays))
+                                              / min(max(rise_delays), max(fall_delays)), rel=1e-6)
+    assert result["worst_slew"] == pytest.approx(0.6 * 2 * max(moves), rel=1e-6)
+
+    lows = [levels[0], levels[3]]
+    highs = [levels[1], levels[2]]
+    assert result["highest_low"] == pytest.approx(max(lows))
+    assert result["lowest_high"] == pytest.approx(min(highs))
+    margins = [0.1 * VDD - low for low in lows] + [high - 0.9 * VDD for high in highs]
+    assert result["level_margin"] == pytest.approx(min(margins))
+
+    leakage = [VDD * (1e-12 + leak) for leak in leaks]
+    assert result["leakage_min"] == pytest.approx(min(leakage), rel=1e-9, abs=0)
+    assert result["leakage_max"] == pytest.approx(max(leakage), rel=1e-9, abs=0)
+    assert min(leakage) not in (leakage[0], leakage[-1]) and max(leakage) not in (leakage[0], leakage[-1])
+
+    rise_energy = [VDD * 1e-9 * 2 * move for move, up in zip(moves, rising) if up]
+    assert result["energy_rise"] == pytest.approx(sum(rise_energy) / len(rise_energy), rel=1e-3, abs=0)
 
 
 # run verdict

@@ -1,10 +1,4 @@
-"""lvtn.9 on drawn shapes: lvtn and hvtp at least 0.38 um apart and never touching.
-
-Neither kit deck checks this rule on the drawn layers (the KLayout deck has no lvtn.9,
-and Magic checks only lvt gates against hvt gates), so this stands in for it on the
-review tops. Run it with the klayout Python module. Exit 0 is clean, 1 is a violation,
-and 2 is an input that cannot be judged.
-"""
+"""Our own lvtn.9 check on drawn lvtn and hvtp (0.38 um, Euclidean, no touching)."""
 
 import argparse
 import sys
@@ -12,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+# Neither deck that signoff runs checks lvtn.9 on the drawn layers. The KLayout deck has no
+# such rule, and Magic's spaces lvt gates from hvt gates, so this check stands in for it.
 LVTN = (125, 44)
 HVTP = (78, 44)
 SPACE = 0.38
@@ -60,6 +56,7 @@ def check(path, top_name, space=SPACE):
     return found, closest
 
 
+# exit 0 clean, 1 violation, 2 not judged
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")

@@ -1,16 +1,7 @@
-"""Runner for the five plan-review cases: TG input energy, TG chains, lvtn margins and CPL levels.
-
-Each case runs its bench or layout checks in its own folder under build/review, prints
-its figures and adds them to build/review/summary.json. Simulations run one after
-another, each ngspice process on one thread.
-"""
+"""Benches of review cases 1, 2 and 5, each in its own folder under build/review, one ngspice thread a run."""
 
 import json
-import os
-import re
-import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +9,6 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import lvtn_layout  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError, charge, crossing, energy, rail_error, settled_level, worst  # noqa: E402
 
@@ -234,105 +224,6 @@ def print_case2(result):
         print(f"    table sum: rise {entry['table sum']['rise']:.1f} ns, fall {entry['table sum']['fall']:.1f} ns")
 
 
-# cases 3 and 4: lvtn margins beside kit cells and in mirrored rows
-
-LAYOUT_DIR = spice.BUILD / "layout"
-KLAYOUT_DECK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-MAGIC_SCRIPT = """gds read {gds}
-load {top}
-select top cell
-expand
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC_COUNT [drc list count total]"
-foreach {{message boxes}} [drc listall why] {{ puts "DRC_WHY [llength $boxes] $message" }}
-puts "DRC_DONE"
-quit -noprompt
-"""
-
-
-def klayout_drc(gds, top):
-    report = LAYOUT_DIR / f"{top}.lyrdb"
-    log = LAYOUT_DIR / f"{top}.klayout.log"
-    report.unlink(missing_ok=True)
-    result = subprocess.run(
-        ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-         "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true"],
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    log.write_text(result.stdout)
-    if result.returncode != 0 or not report.is_file():
-        raise MeasureError(f"{top}: KLayout deck failed, see {log}")
-    for group in ("25/44 (lvtn)", "78/44 (hvtp)", "64/20 (nwell)"):
-        if f"END: {group}" not in result.stdout:
-            raise MeasureError(f"{top}: KLayout log has no END: {group}, so the FEOL rules did not run")
-    counts = {}
-    for item in ElementTree.parse(report).getroot().iter("item"):
-        category = item.findtext("category", "").strip("'")
-        counts[category] = counts.get(category, 0) + 1
-    return counts
-
-
-def magic_drc(gds, top):
-    script = LAYOUT_DIR / f"{top}.magic.tcl"
-    log = LAYOUT_DIR / f"{top}.magic.log"
-    script.write_text(MAGIC_SCRIPT.format(gds=gds, top=top))
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-        cwd=LAYOUT_DIR, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    log.write_text(result.stdout)
-    count = re.search(r"^DRC_COUNT (\d+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or not count or "DRC_DONE" not in result.stdout:
-        raise MeasureError(f"{top}: Magic DRC did not finish, see {log}")
-    reasons = {}
-    for match in re.finditer(r"^DRC_WHY (\d+) (.+)$", result.stdout, re.MULTILINE):
-        reasons[match.group(2)] = int(match.group(1))
-    if int(count.group(1)) and not reasons:
-        raise MeasureError(f"{top}: Magic counted errors but listed none, see {log}")
-    return {"count": int(count.group(1)), "reasons": reasons}
-
-
-def own_lvtn9(gds, top):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise MeasureError("PYTHON_EXE is not set, and the lvtn.9 check needs its klayout module")
-    result = subprocess.run(
-        [python, str(HERE / "lvtn_hvtp.py"), str(gds), top],
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    (LAYOUT_DIR / f"{top}.lvtn9.log").write_text(result.stdout)
-    summary = re.search(r"^lvtn\.9 \S+: (\d+) violations, closest lvtn to hvtp (.+)$", result.stdout, re.MULTILINE)
-    if result.returncode not in (0, 1) or not summary:
-        raise MeasureError(f"{top}: lvtn.9 check could not judge: {result.stdout.strip()}")
-    return {"edge_pairs": int(summary.group(1)), "closest": summary.group(2)}
-
-
-def case34():
-    gds = LAYOUT_DIR / "review_lvtn.gds"
-    tops = lvtn_layout.build(gds)
-    result = {}
-    for top in tops:
-        result[top] = {
-            "klayout": klayout_drc(gds, top),
-            "magic": magic_drc(gds, top),
-            "own lvtn.9": own_lvtn9(gds, top),
-        }
-    return result
-
-
-def print_case34(result):
-    print("cases 3 and 4: lvtn margins, KLayout deck (feol, beol), Magic drc(full), own lvtn.9 check")
-    for top, entry in result.items():
-        klayout = ", ".join(f"{rule} x{count}" for rule, count in sorted(entry["klayout"].items())) or "clean"
-        magic = "; ".join(f"{reason} x{count}" for reason, count in entry["magic"]["reasons"].items()) or "clean"
-        own = entry["own lvtn.9"]
-        print(f"  {top}: KLayout {klayout} | Magic {entry['magic']['count']} ({magic}) |"
-              f" lvtn.9 {own['edge_pairs']} edge pairs, closest {own['closest']}")
-
-
 # case 5: CPL pass-node and output levels
 
 CASE5_SIZES = [(0.42, 8.0), (0.42, 4.0), (0.42, 1.0), (0.42, 0.5), (0.42, 0.3), (0.42, 0.15),
@@ -448,7 +339,6 @@ def print_case5(result):
 CASES = {
     "case1": (case1, print_case1),
     "case2": (case2, print_case2),
-    "case34": (case34, print_case34),
     "case5": (case5, print_case5),
 }
 

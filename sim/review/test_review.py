@@ -34,7 +34,7 @@ def write(path, text):
 def test_charge_of_a_constant_current():
     time = np.linspace(0, 2e-6, 201)
     current = np.full_like(time, 1e-9)
-    assert charge(time, current, 0.5e-6, 1.5e-6) == pytest.approx(1e-15, rel=1e-9)
+    assert charge(time, current, 0.5e-6, 1.5e-6) == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 def test_energy_of_a_ramp_onto_a_capacitor():
@@ -42,7 +42,7 @@ def test_energy_of_a_ramp_onto_a_capacitor():
     time = np.linspace(0, 40e-9, 4001)
     voltage = np.clip(time / 20e-9, 0, 1) * 0.5
     current = np.where(time <= 20e-9, 10e-15 * 0.5 / 20e-9, 0.0)
-    assert energy(time, voltage, current, 0, 40e-9) == pytest.approx(1.25e-15, rel=1e-3)
+    assert energy(time, voltage, current, 0, 40e-9) == pytest.approx(1.25e-15, rel=1e-3, abs=0)
 
 
 def test_window_outside_the_run():
@@ -157,22 +157,54 @@ def test_lvtn9_cannot_judge(tmp_path):
 
 # test cells
 
+def layer_boxes(cell, layer, datatype):
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+
+
 def test_cells_follow_their_table(tmp_path):
-    lvtn_layout.build(tmp_path / "review.gds")
-    library = gdstk.read_gds(str(tmp_path / "review.gds"))
-    cells = {cell.name: cell for cell in library.cells}
+    names = lvtn_layout.build(tmp_path)
     specs = tomllib.loads(lvtn_layout.CELLS.read_text())["cell"]
+    assert names == [spec["name"] for spec in specs]
     for spec in specs:
-        boxes = [polygon.bounding_box() for polygon in cells[spec["name"]].polygons
-                 if (polygon.layer, polygon.datatype) == (125, 44)]
+        library = gdstk.read_gds(str(tmp_path / "gds" / f"{spec['name']}.gds"))
+        assert [cell.name for cell in library.cells] == [spec["name"]]
+        cell = library.cells[0]
+
+        # lvtn from the table
+        boxes = layer_boxes(cell, 125, 44)
         assert len(boxes) == 1
         (x0, y0), (x1, y1) = boxes[0]
         assert x0 == pytest.approx(spec["lvtn_side"])
         assert spec["width"] - x1 == pytest.approx(spec["lvtn_side"])
         assert y0 == pytest.approx(spec["lvtn_bottom"])
         assert y1 == pytest.approx(spec["diff_bottom"] + spec["diff_height"] + 0.18)
-    for top in lvtn_layout.TOPS:
-        assert top in cells
+
+        # the row template's hvtp band, full width at the top edge
+        assert [tuple(map(tuple, box)) for box in layer_boxes(cell, 78, 44)] == [
+            (pytest.approx((0, 2.34)), pytest.approx((spec["width"], 2.72)))]
+
+        # size and site in the LEF
+        lef = (tmp_path / "lef" / f"{spec['name']}.lef").read_text()
+        assert f"MACRO {spec['name']}\n" in lef
+        assert f"SIZE {spec['width']:.3f} BY 2.720 ;" in lef
+        assert "SITE unithd ;" in lef
+
+
+def test_cell_width_off_the_site(tmp_path, monkeypatch):
+    table = write(tmp_path / "cells.toml", '[[cell]]\nname = "rv_off"\nwidth = 1.40\ndiff_bottom = 0.37\n'
+                  'diff_height = 0.515\nlvtn_side = 0.38\nlvtn_bottom = 0.19\n')
+    monkeypatch.setattr(lvtn_layout, "CELLS", table)
+    with pytest.raises(SystemExit, match="whole number of sites"):
+        lvtn_layout.build(tmp_path / "out")
+
+
+def test_lvtn_short_of_the_gate(tmp_path, monkeypatch):
+    # lvtn from 0.20 leaves 0.17 below a gate at 0.37, just under the 0.18 enclosure
+    table = write(tmp_path / "cells.toml", '[[cell]]\nname = "rv_short"\nwidth = 1.38\ndiff_bottom = 0.37\n'
+                  'diff_height = 0.515\nlvtn_side = 0.38\nlvtn_bottom = 0.20\n')
+    monkeypatch.setattr(lvtn_layout, "CELLS", table)
+    with pytest.raises(SystemExit, match="does not enclose"):
+        lvtn_layout.build(tmp_path / "out")
 
 
 # printed operating points

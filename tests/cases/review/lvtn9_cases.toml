@@ -49,3 +49,30 @@ name = "overlapping"
 lvtn = [0.0, 0.0, 1.0, 1.0]
 hvtp = [0.5, 0.5, 2.0, 2.0]
 clean = false
+
+# two hvtp boxes at different distances from one lvtn box, written in both orders;
+# closest is the printed closest approach in um
+[[closest]]
+name = "both clean, left nearer"
+lvtn = [0.0, 0.0, 1.0, 1.0]
+hvtp = [[-2.0, 0.0, -0.5, 1.0], [2.2, 0.0, 3.0, 1.0]]
+closest = "0.500"
+
+[[closest]]
+name = "both clean, right nearer"
+lvtn = [0.0, 0.0, 1.0, 1.0]
+hvtp = [[-2.0, 0.0, -1.9, 1.0], [1.45, 0.0, 3.0, 1.0]]
+closest = "0.450"
+
+[[closest]]
+name = "one too close"
+lvtn = [0.0, 0.0, 1.0, 1.0]
+hvtp = [[-2.0, 0.0, -0.3, 1.0], [1.9, 0.0, 3.0, 1.0]]
+closest = "0.300"
+
+# corner at (0.3, 0.4) from the lvtn corner gives 0.5 um, the side box is 0.6 um away
+[[closest]]
+name = "corner nearer than side"
+lvtn = [0.0, 0.0, 1.0, 1.0]
+hvtp = [[1.3, 1.4, 2.0, 2.0], [-1.0, 0.0, -0.6, 1.0]]
+closest = "0.500"

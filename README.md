@@ -2,7 +2,7 @@
 
 grapl is a SKY130 standard-cell library of adder cells sized for a 0.5 V rail, and the Python package that draws them. The kit's sky130_fd_sc_hd cells use pfet_01v8_hvt pull-ups sized for 1.8 V, and at 0.5 V and ss -40 C they stop switching. Our cells use pfet_01v8 pull-ups and nfet_01v8 pull-downs, sized per cell for 0.5 V, on the kit's 2.72 um unithd row so that they abut the kit's taps and cells.
 
-Each cell starts from a hand-written transistor schematic in `cells/`. The package places its transistors, routes them on li1 and compacts the columns with z3 and OR-Tools CP-SAT, which must agree on every optimum, then writes GDS, a Magic view and LEF. `signoff` judges what is built.
+Each cell starts from the transistor schematic in `cells/`. The package places its transistors, routes them on li1 and compacts the columns with z3 and OR-Tools CP-SAT, which must agree on every optimum, then writes GDS, a Magic view and LEF. `signoff` judges what is built.
 
 ## Set-up
 

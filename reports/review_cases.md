@@ -1,6 +1,6 @@
 # Second review of the plan: five cases
 
-A second reading of the plan raised five cases, none of them simulated at the time. Each was run here with the shortest bench or layout check that shows it. The benches, test cells and runner are in sim/review, the test-cell and lvtn.9 inputs in tests/cases/review. Every figure below comes from `.venv/bin/python sim/review/run.py` (all cases) on 2026-12-19, with ngspice 45, the combined models, `.option scale=1e-6 method=gear` and one thread per run. All circuits are schematics with estimated junction areas (0.29 um contacted diffusion per terminal) and no wiring, so the figures show the effects, not a cell's final numbers. The measurements have their own tests (`.venv/bin/python -m pytest sim/review/test_review.py`, 29 passed).
+A second reading of the plan raised five cases, none of them simulated at the time. Each was run here with the shortest bench or layout check that shows it. The benches, test-cell generator and runner are in sim/review, and the test-cell, lvtn.9 and sign-off inputs in tests/cases/review. The figures of cases 1, 2 and 5 come from `.venv/bin/python sim/review/run.py` on 2026-12-19, with ngspice 45, the combined models, `.option scale=1e-6 method=gear` and one thread per run. Cases 3 and 4 come from `signoff run` on the test cells, named in their sections. All circuits are schematics with estimated junction areas (0.29 um contacted diffusion per terminal) and no wiring, so the figures show the effects, not a cell's final numbers. The measurements, the lvtn.9 check and the test-cell generator have their own tests (`.venv/bin/python -m pytest -q sim/review/test_review.py`, 23 passed on 2026-12-19).
 
 The transmission-gate adders are ours, drawn in sim/review/cells.spice. `fa_tg20` is the 20-transistor TG adder named in "A review of one-bit full adder designs in static and dynamic styles", section 2.5: inverters on A, B, CIN and P = A ^ B (8 devices) and six transmission gates (12 devices), with SUM = P ? CIN_N : CIN and COUT = P ? CIN : A. The paper's figure is lost from the text we hold, so this is the usual form with that device count. Every TG is nfet_01v8_lvt W 0.42 with pfet_01v8 W 0.84, and so is every inverter. `fa_tg24` is the fix: SUM_N = CIN ? P : P_N and COUT_N = P ? CIN_N : A_N, each followed by an inverter, 24 devices. Both adders were first run through all eight vectors (5 us each at tt), and every SUM and COUT level ended within 0.1 mV of its rail. The input buffer `buf2` is two static CMOS inverters (nfet_01v8 W 0.84, pfet_01v8 W 0.42) on their own supply.
 
@@ -38,26 +38,59 @@ The first CIN of the 20T chain takes six times its own pin capacitance, because 
 
 ## Case 3: lvtn 0.19 um inside the side edges beside kit hvtp
 
-The test cells (sim/review/lvtn_layout.py, tests/cases/review/lvtn_cells.toml) are 1.38 um wide on the 2.72 um row template, with one nfet_01v8_lvt gate (L 0.15) and lvtn from 0.18 um around the gate. Each was abutted on both sides to sky130_fd_sc_hd__tapvpwrvgnd_1 and, in a second row, to sky130_fd_sc_hd__inv_1. Both kit cells draw hvtp from their side edge and y = 1.25 um upwards, and both were placed by reference from the kit's GDS at run time. The checks were the KLayout deck sky130A_mr.drc (feol and beol), Magic's drc(full) and our own lvtn.9 check (sim/review/lvtn_hvtp.py, 0.38 um Euclidean, no touching).
+The test cells (sim/review/lvtn_layout.py, tests/cases/review/lvtn_cells.toml) are 1.38 um wide on the 2.72 um row template, with one nfet_01v8_lvt gate (L 0.15) and lvtn from 0.18 um around the gate. They draw the template's hvtp band (0.38 um at the top edge), and each has a LEF with its size and the unithd site but no pins. Each cell was signed off on its own, on 2026-12-19 with signoff 1.6c:
 
-| test top | lvtn | KLayout | Magic | lvtn.9, closest lvtn to hvtp |
-| --- | --- | --- | --- | --- |
-| rv_case3_side019 | x 0.19 to 1.19, y 0.055 to 1.065 (device W 0.65) | clean | clean | 8 edge pairs, 0.265 um |
-| rv_case3_side019_narrow | x 0.19 to 1.19, y 0.055 to 0.835 (W 0.42) | clean | clean | clean, 0.456 um |
-| rv_case3_side038 | x 0.38 to 1.00, y 0.055 to 1.065 (W 0.65) | clean | clean | clean, 0.423 um |
+```
+.venv/bin/python sim/review/lvtn_layout.py build/review/lvtn
+signoff run tests/cases/review/lvtn.toml --only drc,abutment -D cell=CELL
+$PYTHON_EXE sim/review/lvtn_hvtp.py build/signoff/review-lvtn-CELL/drc/placed.gds checked
+$PYTHON_EXE sim/review/lvtn_hvtp.py build/signoff/review-lvtn-CELL/abutment/placed.gds checked
+```
 
-The case held for any n-device whose lvtn reaches above 0.92 um: the corner of our lvtn is then closer than 0.38 um to the corner of the neighbour's hvtp (0.265 um for a 0.65 um device). Neither kit deck reports it. The KLayout deck has no lvtn.9 rule, and Magic's lvtn.9 compares lvt gates with hvt gates at 0.74 um, and the nearest hvt gate in these tops is 1.36 um away. With lvtn 0.38 um inside both edges the closest approach is 0.423 um and all three checks are clean.
+The drc check places the cell between two sky130_fd_sc_hd__tapvpwrvgnd_1 and runs the kit's KLayout deck and Magic's full rules. The abutment check builds five rows that share rails, in which the cell meets itself, kit taps, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__fill_1 side by side and itself mirrored above and below, and runs both decks on the array. Each of these kit cells draws hvtp across its full width from y = 1.25 um to its top edge. signoff leaves both arrays in build/signoff/review-lvtn-CELL as drc/placed.gds and abutment/placed.gds, and our own lvtn.9 check (sim/review/lvtn_hvtp.py, 0.38 um Euclidean, no touching) was run on each of them.
+
+| test cell | lvtn | signoff drc | signoff abutment | own lvtn.9, between taps | own lvtn.9, abutment array |
+| --- | --- | --- | --- | --- | --- |
+| rv_lvt_side019 | x 0.19 to 1.19, y 0.055 to 1.065 (device W 0.65) | pass | fail, lvtn.2 (case 4) | 4 edge pairs, 0.265 um | 44 edge pairs, 0.265 um |
+| rv_lvt_side019_narrow | x 0.19 to 1.19, y 0.055 to 0.835 (W 0.42) | pass | fail, lvtn.2 (case 4) | clean, 0.456 um | clean, 0.456 um |
+| rv_lvt_side038 | x 0.38 to 1.00, y 0.055 to 1.065 (W 0.65) | pass | fail, lvtn.2 (case 4) | clean, 0.423 um | clean, 0.423 um |
+| rv_lvt_fixed | x 0.38 to 1.00, y 0.19 to 1.065 (W 0.515) | pass | pass, 15 side-by-side junctions in 5 rows | clean, 0.423 um | clean, 0.423 um |
+
+The lvtn.9 columns give the number of edge pairs under 0.38 um and the closest lvtn-to-hvtp distance. Magic reported nothing in any of the eight arrays.
+
+The case held for any n-device whose lvtn reaches above 0.92 um. The corner of our lvtn is then closer than 0.38 um to the corner of the neighbour's hvtp (0.265 um for a 0.65 um device), and neither signoff's drc nor its abutment check reports it. Neither deck has the rule on the drawn layers. The kit's KLayout deck (sky130A_mr.drc, lines 300 and 301) has only these two rules on lvtn width and spacing:
+
+```
+lvtn.width(0.38, euclidian).output("lvtn.1a", "lvtn.1a : min. lvtn width : 0.38um")
+lvtn.space(0.38, euclidian).output("lvtn.2", "lvtn.2 : min. lvtn spacing : 0.38um")
+```
+
+Magic's lvtn.9 (sky130A.tech, lines 4284 to 4286, in nm) spaces lvt device types from hvt device types at 0.74 um, so it sees gates, not lvtn as drawn:
+
+```
+ spacing pfetlvt,nfetlvt,pdiodelvt,ndiodelvt scpfethvt,pfethvt,pdiodehvt,varactorhvt \
+		740 touching_illegal \
+		"Min. spacing between LVTN and HVTP < %d (lvtn.9)"
+```
+
+With lvtn 0.38 um inside both edges the closest approach is 0.423 um, and our check is clean beside every kit cell of both arrays.
+
+This differs from the earlier run of this case in its layouts, not in its verdicts. The earlier run placed the cells with its own script beside kit taps and, in a second row, beside sky130_fd_sc_hd__inv_1, and ran both decks itself. That script is gone, because drc and abutment are signoff's checks. The neighbours are now the ones that signoff chooses (no inv_1), the figures are given per test cell and per array, and the edge-pair counts change with the arrays. Between taps the count is 4, where the earlier layout held 8 over its two rows. The closest distances (0.265, 0.456 and 0.423 um) are the same. The test cells also draw the hvtp band now, which the earlier ones left out. Without it, a first run that listed all four cells in one configuration reported hvtp.1 and hvtp.2 where kit hvtp met corner to corner across a shared VPWR rail, which is the reason the row template draws the band.
 
 ## Case 4: lvtn with no vertical margin in mirrored rows
 
-The cell rv_lvt_side019 (n-diffusion from 0.235 um, lvtn from 0.055 um) and its copy mirrored about the shared VGND rail were placed at the same x and, in a second pair, one site (0.46 um) along, each row between kit taps.
+The same runs give this case. In the abutment array each test cell sits twice over a copy of itself mirrored about a shared VGND rail, at the same x.
 
-| test top | KLayout | Magic | lvtn.9 |
+| test cell | lvtn bottom | signoff abutment (KLayout) | Magic |
 | --- | --- | --- | --- |
-| rv_case4_bottom055 | lvtn.2, 2 edge pairs (0.11 um gap, one per pair) | clean | 16 edge pairs (the case 3 margin beside the taps) |
-| rv_case4_fixed | clean | clean | clean, 0.423 um |
+| rv_lvt_side019 | 0.055 um | lvtn.2, 2 edge pairs, 0.11 um apart across VGND | clean |
+| rv_lvt_side019_narrow | 0.055 um | lvtn.2, 2 edge pairs, 0.11 um | clean |
+| rv_lvt_side038 | 0.055 um | lvtn.2, 2 edge pairs, 0.11 um | clean |
+| rv_lvt_fixed | 0.19 um | pass | clean |
 
-The case held: the two lvtn shapes face each other 0.11 um apart across the rail, and the KLayout deck reports lvtn.2 for both placements. Magic reports nothing, because it reads lvtn only as a device type and has no rule on lvtn as drawn. The fixed cell (rv_lvt_fixed: lvtn from 0.19 um, gate from 0.37 um, lvtn 0.38 um inside the sides) is clean in both decks at the same x and one site along. Starting the gates at 0.37 um costs 0.135 um of n-device width against the kit's 0.235 um.
+The case held. The two lvtn shapes face each other 0.11 um apart across the rail, and the KLayout deck reports lvtn.2 once for each of the two mirrored placements. Magic reports nothing, because its rules have none on lvtn as drawn. The four that it tags lvtn (lvtn.3a, lvtn.3b, lvtn.9 and lvtn.10) are all on device types. The fixed cell (lvtn from 0.19 um, gate from 0.37 um, lvtn 0.38 um inside the sides) passes abutment. Starting the gates at 0.37 um costs 0.135 um of n-device width against the kit's 0.235 um.
+
+The earlier run of this case checked rv_lvt_side019 alone, mirrored at the same x and again one site (0.46 um) along, and found lvtn.2 at both. signoff's array mirrors a cell over itself only at the same x, so the offset placement was not run this time. It now shows lvtn.2 for all three cells whose lvtn starts at 0.055 um, where the earlier run tried only one of them.
 
 ## Case 5: CPL levels with and without pull-ups
 
@@ -79,4 +112,4 @@ Without pull-ups the swing is missed at both corners, so the plan's expectation 
 | study benches | Count the energy drawn from every input source, or drive every input through one fixed static CMOS buffer and count its supply. Measure delay from the buffered pin as well as from the ramp. |
 | gr_fa_tg_1 | Restoring inverters on SUM and COUT (24 devices), so that no input reaches an output through a pass gate. The plan's 20-device count changes. |
 | gr_fa_cpl_1 | Cross-coupled pfet_01v8 pull-ups on the P, S and CO pass-node pairs, W 0.42 um and L 0.15 um or stronger (32 devices). |
-| row template | lvtn at least 0.38 um inside both side edges and 0.19 um above the bottom edge, with lvt gates from 0.37 um. The kit decks check neither margin against hvtp, so our own lvtn.9 check has to run on every lvt cell beside the kit's cells. |
+| row template | lvtn at least 0.38 um inside both side edges and 0.19 um above the bottom edge, with lvt gates from 0.37 um. signoff's abutment check finds the bottom margin (lvtn.2), but neither deck checks lvtn against hvtp, so our own lvtn.9 check has to run on the abutment array of every lvt cell. |
