@@ -257,13 +257,13 @@ def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
 
 # whole analysis on a made-up XOR
 
-def synthetic_xor(tmp_path, slow_step, slow_delay):
-    """Waves of an ideal XOR whose output moves linearly 100 ns after each input edge,
-    except step slow_step, which takes slow_delay, or never moves when that is None."""
+def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
+    """Analysis of an ideal XOR whose output moves linearly, step i with delays[i] and a half
+    transition of moves[i] (never, where the delay is None), and vector v settling at levels[v]
+    with body leakage leaks[v]."""
     cell = run.CELLS["gr_xor2_1"]
     corner = run.CORNERS["tt_025C_0v50"]
-    hold, ramp, move = 4e-6, corner.ramp, 50e-9
-    sequence = run.arc_sequence(2)
+    hold, ramp = 4e-6, corner.ramp
     times, a, b, x, current = [], [], [], [], []
 
     def add(when, vector, out, draw=0.0):
@@ -281,7 +281,7 @@ def synthetic_xor(tmp_path, slow_step, slow_delay):
         new = run.xor(run.bits_of(after, 2)) * VDD
         add(start, before, level)
         add(start + ramp, after, level)
-        delay = slow_delay if index == slow_step else 100e-9
+        delay, move = delays[index - 1], moves[index - 1]
         if delay is None or new == level:
             continue
         half = start + ramp / 2 + delay
@@ -296,10 +296,17 @@ def synthetic_xor(tmp_path, slow_step, slow_delay):
     path = tmp_path / "wave.txt"
     rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
     write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
-    log = "\n".join(
-        f"LEVEL {vector} X {run.xor(run.bits_of(vector, 2)) * (VDD - 2e-3) + 1e-3} "
-        f"IVPWR 1e-12 IVPB {vector * 1e-15}" for vector in range(4))
+    log = "\n".join(f"LEVEL {vector} X {levels[vector]} IVPWR 1e-12 IVPB {leaks[vector]}" for vector in range(4))
     return run.analyse(cell, corner, sequence, hold, log, path)
+
+
+def synthetic_xor(tmp_path, slow_step, slow_delay):
+    """Every step 100 ns, except slow_step, which takes slow_delay or never moves when that is None."""
+    sequence = run.arc_sequence(2)
+    delays = [slow_delay if index == slow_step else 100e-9 for index in range(1, len(sequence))]
+    levels = [run.xor(run.bits_of(vector, 2)) * (VDD - 2e-3) + 1e-3 for vector in range(4)]
+    leaks = [vector * 1e-15 for vector in range(4)]
+    return xor_analysis(tmp_path, sequence, delays, [50e-9] * len(delays), levels, leaks)
 
 
 @pytest.mark.parametrize("slow_step, output", [(1, "rise"), (2, "fall")])
@@ -346,44 +353,8 @@ def synthetic_orders(reverse):
 
 
 def synthetic_each_own(tmp_path, reverse):
-    """An ideal XOR whose output moves linearly, each step with its own delay and transition
-    time, and each vector with its own settled level and body leakage."""
-    sequence, delays, moves, levels, leaks = synthetic_orders(reverse)
-    cell = run.CELLS["gr_xor2_1"]
-    corner = run.CORNERS["tt_025C_0v50"]
-    hold, ramp = 4e-6, corner.ramp
-    times, a, b, x, current = [], [], [], [], []
-
-    def add(when, vector, out, draw=0.0):
-        times.append(when)
-        a.append((vector & 1) * VDD)
-        b.append((vector >> 1 & 1) * VDD)
-        x.append(out)
-        current.append(1e-12 + draw)
-
-    level = 0.0
-    add(0.0, 0, level)
-    for index in range(1, len(sequence)):
-        before, after = sequence[index - 1], sequence[index]
-        start = index * hold
-        new = run.xor(run.bits_of(after, 2)) * VDD
-        add(start, before, level)
-        add(start + ramp, after, level)
-        half = start + ramp / 2 + delays[index - 1]
-        move = moves[index - 1]
-        draw = 1e-9 if new > level else 0.0
-        add(half - move - 1e-12, after, level)
-        add(half - move, after, level, draw)
-        add(half + move, after, new, draw)
-        add(half + move + 1e-12, after, new)
-        level = new
-    add(len(sequence) * hold, 0, level)
-
-    path = tmp_path / "wave.txt"
-    rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
-    write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
-    log = "\n".join(f"LEVEL {vector} X {levels[vector]} IVPWR 1e-12 IVPB {leaks[vector]}" for vector in range(4))
-    return run.analyse(cell, corner, sequence, hold, log, path), (sequence, delays, moves, levels, leaks)
+    orders = synthetic_orders(reverse)
+    return xor_analysis(tmp_path, *orders), orders
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])

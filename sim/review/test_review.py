@@ -190,20 +190,16 @@ def test_cells_follow_their_table(tmp_path):
         assert "SITE unithd ;" in lef
 
 
-def test_cell_width_off_the_site(tmp_path, monkeypatch):
-    table = write(tmp_path / "cells.toml", '[[cell]]\nname = "rv_off"\nwidth = 1.40\ndiff_bottom = 0.37\n'
-                  'diff_height = 0.515\nlvtn_side = 0.38\nlvtn_bottom = 0.19\n')
+# a width 0.02 um off the site grid, and lvtn from 0.20 leaving 0.17 below a gate at 0.37
+@pytest.mark.parametrize("width, lvtn_bottom, message", [
+    (1.40, 0.19, "whole number of sites"),
+    (1.38, 0.20, "does not enclose"),
+])
+def test_refused_test_cell(tmp_path, monkeypatch, width, lvtn_bottom, message):
+    table = write(tmp_path / "cells.toml", f'[[cell]]\nname = "rv_bad"\nwidth = {width}\ndiff_bottom = 0.37\n'
+                  f'diff_height = 0.515\nlvtn_side = 0.38\nlvtn_bottom = {lvtn_bottom}\n')
     monkeypatch.setattr(lvtn_layout, "CELLS", table)
-    with pytest.raises(SystemExit, match="whole number of sites"):
-        lvtn_layout.build(tmp_path / "out")
-
-
-def test_lvtn_short_of_the_gate(tmp_path, monkeypatch):
-    # lvtn from 0.20 leaves 0.17 below a gate at 0.37, just under the 0.18 enclosure
-    table = write(tmp_path / "cells.toml", '[[cell]]\nname = "rv_short"\nwidth = 1.38\ndiff_bottom = 0.37\n'
-                  'diff_height = 0.515\nlvtn_side = 0.38\nlvtn_bottom = 0.20\n')
-    monkeypatch.setattr(lvtn_layout, "CELLS", table)
-    with pytest.raises(SystemExit, match="does not enclose"):
+    with pytest.raises(SystemExit, match=message):
         lvtn_layout.build(tmp_path / "out")
 
 
