@@ -3,12 +3,13 @@ PYTHON ?= .venv/bin/python
 VENV_STAMP = .venv/installed
 BUILD ?= build
 CELLS ?= gr_xor2_1 gr_maj3_1
+CORNERS := tt_025C_0v50 ss_n40C_0v50
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all prims cells mag views test unit signoff clean
+.PHONY: all prims cells mag extract char libs views test unit signoff clean
 
-all: prims cells mag
+all: prims cells mag extract char libs
 
 # the Python packages, in a venv of this checkout
 $(VENV_STAMP): pyproject.toml
@@ -26,9 +27,24 @@ cells: $(VENV_STAMP)
 mag: $(VENV_STAMP)
 	$(PYTHON) -m grapl.build --out $(BUILD) --mag $(CELLS)
 
-# copy the built LEF over the committed views, after a change that moves them
-views: cells
+# netlists with parasitics, as signoff's checks simulate them
+extract:
+	signoff extract signoff/grapl.toml $(CELLS)
+
+# one ngspice process per cell and corner, as many at once as there are cores
+char: $(VENV_STAMP)
+	$(PYTHON) -m grapl.char --out $(BUILD) $(CELLS)
+
+# Liberty per corner, then Verilog with specify delays from it
+libs: $(VENV_STAMP)
+	$(PYTHON) -m grapl.liberty --out $(BUILD) $(CORNERS)
+	$(PYTHON) -m grapl.verilog --out $(BUILD) $(CELLS)
+
+# copy the built views over the committed ones, after a change that moves them
+views:
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/grapl__$(corner).lib) lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
@@ -41,7 +57,9 @@ signoff:
 test:
 	rm -f $(BUILD)/stage-times.txt
 	scripts/stage unit $(MAKE) --no-print-directory unit
-	scripts/stage build $(MAKE) --no-print-directory all
+	scripts/stage build $(MAKE) --no-print-directory prims cells mag
+	scripts/stage extract $(MAKE) --no-print-directory extract
+	scripts/stage characterise $(MAKE) --no-print-directory char libs
 	scripts/stage signoff-primitives signoff run signoff/primitives.toml
 	scripts/stage signoff-grapl signoff run signoff/grapl.toml
 

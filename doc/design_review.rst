@@ -44,7 +44,7 @@ Plan review
      - An nfet_01v8 pass node reaches only 0.22 V at tt, characterisation's 50 % measures never trigger, and ``make`` stops.
      - high
      - Settled levels are checked before arcs, and a failing cell gets Liberty without timing. S5 shows that CPL with cross-coupled pull-ups reaches full swing.
-     - Not built yet: comes with characterisation (pending rows grapl:liberty:run and grapl:arcs:run) and gr_fa_cpl_1.
+     - tests/test_char.py (test_level_band_at_each_rail, test_settle_band_over_last_quarter, test_output_that_never_settles_misses, test_missed_cell_has_no_arcs_and_keeps_capacitance_and_leakage, and test_weak_inverter_misses_and_skips_the_grid, a real ngspice run whose output misses its level). tests/test_liberty.py writes a cell that did not settle with no timing. gr_xor2_1 and gr_maj3_1 settle at both corners in ``make char`` on 2026-12-19. gr_fa_cpl_1 is not built yet.
    * - R7
      - Every carry-select sum passes through the kit's mux2_1, whose output is 0.24 V after 2 ms at ss -40 C.
      - medium
@@ -69,7 +69,7 @@ Plan review
      - Characterising eight cells takes about 18 minutes on 2 cores, over its budget.
      - medium
      - One ngspice process per cell and corner, and a budget of 19 minutes.
-     - Not built yet: comes with characterisation. CI prints each stage's time (build/stage-times.txt).
+     - scripts/char_bench prints each cell and corner's time and transient count with one process and with the pool on two, and a forecast for the eight cells. CI prints the characterisation stage's time (build/stage-times.txt).
    * - R12
      - Building the last three cells after the first five pass needs two sign-off runs, about 77 minutes in one CI run.
      - medium
@@ -148,3 +148,8 @@ Found while building
      - high
      - Each test now asserts the whole result, with unequal values in both orders, and figures under 1e-9 are compared with abs=0. The review cases 3 and 4 take their evidence from signoff runs.
      - tests/test_magic.py (whole node sets, five cut-away wires), tests/test_size.py (test_analyse_reports_every_extreme, forward and reversed), sim/review/test_lvtn_closest.py, tests/test_rules.py (offsets of 2e-6 and 5e-7 um), tests/test_cell_counts.py (separate solves of gr_xor2_1 with its two infeasible routings, and forced widths in both orders), tests/test_review_config.py.
+   * - B5
+     - At ss -40 C and 0.5 V our cells leak 0.2 to 0.6 fW per state, and ngspice's default gmin of 1e-12 S per node carries more than that. With gmin 1e-15 the leakage of gr_xor2_1 read 3 to 5 times the figure at 1e-18, and signoff's arcs check, run at its default gmin, failed every ss leakage state.
+     - high
+     - The characterisation decks set gmin to 1e-18 (1e-18 and 1e-21 agree within 0.3 %), and signoff/grapl.toml sets the same in [spice] options for signoff's runs.
+     - tests/test_char_hand.py compares one leakage state at each corner with the off currents of the devices that carry it. ``signoff run signoff/grapl.toml``, check arcs, items CELL/ss_n40C_0v50/leakage/STATE, which print the figure at the configured gmin and at 1e-15.

@@ -13,6 +13,7 @@ SIZE = Path(__file__).resolve().parents[1] / "sim" / "size"
 sys.path.insert(0, str(SIZE))
 
 import sizing  # noqa: E402
+from grapl.char.runner import SENTINEL  # noqa: E402
 from sizing import MeasureError  # noqa: E402
 
 # run.py is loaded under its own name, so that no other test's "run" module can shadow it
@@ -197,25 +198,38 @@ def write_wave(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-LEVELS = "noise\nLEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12 IVPB 2e-15\n"
+def level_lines(vector, x, ivpwr, ivpb):
+    return (f"RESULT level.{vector}.X {x}\nRESULT level.{vector}.IVPWR {ivpwr}\n"
+            f"RESULT level.{vector}.IVPB {ivpb}\n")
 
 
-def test_read_levels():
-    levels = sizing.read_levels(LEVELS, range(2), ["X"])
+LEVELS = "noise\n" + level_lines(0, 1e-5, 2e-12, 1e-15) + level_lines(1, 0.4999, 3e-12, 2e-15)
+
+
+def fake_ngspice(monkeypatch, returncode, stdout):
+    monkeypatch.setattr(subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, returncode, stdout, ""))
+
+
+def test_read_levels(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 0, LEVELS + f"{run.SENTINEL}\n")
+    levels = sizing.read_levels(run.ngspice(tmp_path, tmp_path / "bench.spice"), range(2), ["X"])
     assert levels[1]["X"] == pytest.approx(0.4999)
+    assert levels[0]["IVPB"] == pytest.approx(1e-15)
 
 
 @pytest.mark.parametrize("text", [
-    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\n",
-    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12\n",
-    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X high IVPWR 3e-12 IVPB 2e-15\n",
-    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X 0.4999 IVPWR 3e-12 IVPB\n",
-    "LEVEL 0 X 1e-5 IVPWR 2e-12 IVPB 1e-15\nLEVEL 1 X nan IVPWR 3e-12 IVPB 2e-15\n",
-    LEVELS + "LEVEL 1 X 0.4999 IVPWR 3e-12 IVPB 2e-15\n",
+    level_lines(0, 1e-5, 2e-12, 1e-15),
+    level_lines(0, 1e-5, 2e-12, 1e-15) + "RESULT level.1.X 0.4999\nRESULT level.1.IVPWR 3e-12\n",
+    level_lines(0, 1e-5, 2e-12, 1e-15) + level_lines(1, "high", 3e-12, 2e-15),
+    level_lines(0, 1e-5, 2e-12, 1e-15) + level_lines(1, 0.4999, 3e-12, ""),
+    level_lines(0, 1e-5, 2e-12, 1e-15) + level_lines(1, "nan", 3e-12, 2e-15),
+    LEVELS + level_lines(1, 0.4999, 3e-12, 2e-15),
 ])
-def test_read_levels_rejects_missing_or_garbled(text):
+def test_read_levels_rejects_missing_or_garbled(tmp_path, monkeypatch, text):
+    fake_ngspice(monkeypatch, 0, text + f"{run.SENTINEL}\n")
     with pytest.raises(MeasureError):
-        sizing.read_levels(text, range(2), ["X"])
+        sizing.read_levels(run.ngspice(tmp_path, tmp_path / "bench.spice"), range(2), ["X"])
 
 
 # bench generation
@@ -237,22 +251,23 @@ def test_pwl_ramps_only_on_change():
     assert points == [(0, 0), (1e-6, 0), (1.02e-6, VDD), (3e-6, VDD), (3.02e-6, 0)]
 
 
-def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
-    def fake(returncode, stdout):
-        return lambda *args, **kwargs: subprocess.CompletedProcess(args, returncode, stdout, "")
+@pytest.mark.parametrize("returncode, stdout, message", [
+    (0, "RESULT level.0.X 0\n", "sentinel is missing"),
+    (1, "BENCH DONE\n", "exited with 1"),
+    (0, "Error: no such vector v(y)\nBENCH DONE\n", "no such vector"),
+    (0, "BENCH DONE\nRESULT level.0.X 0\n", "not the last"),
+    (0, f"{SENTINEL}\n", "sentinel is missing"),
+])
+def test_ngspice_failure_is_an_error(tmp_path, monkeypatch, returncode, stdout, message):
+    fake_ngspice(monkeypatch, returncode, stdout)
+    with pytest.raises(MeasureError, match=message):
+        run.ngspice(tmp_path, tmp_path / "bench.spice")
 
-    deck = tmp_path / "bench.spice"
-    monkeypatch.setattr(run.subprocess, "run", fake(0, "LEVEL 0 X 0\n"))
-    with pytest.raises(MeasureError):
-        run.ngspice(tmp_path, deck)
-    monkeypatch.setattr(run.subprocess, "run", fake(1, "BENCH DONE\n"))
-    with pytest.raises(MeasureError):
-        run.ngspice(tmp_path, deck)
-    monkeypatch.setattr(run.subprocess, "run", fake(0, "Error: no such vector v(y)\nBENCH DONE\n"))
-    with pytest.raises(MeasureError):
-        run.ngspice(tmp_path, deck)
-    monkeypatch.setattr(run.subprocess, "run", fake(0, "LEVEL 0 X 0\nBENCH DONE\n"))
-    assert "LEVEL" in run.ngspice(tmp_path, deck)
+
+def test_ngspice_gives_the_printed_values(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, 0, "Note: chatter\nRESULT level.0.X 0.25\nBENCH DONE\n")
+    assert run.ngspice(tmp_path, tmp_path / "bench.spice") == {"level.0.X": 0.25}
+    assert (tmp_path / "ngspice.log").read_text().startswith("Note: chatter")
 
 
 # whole analysis on a made-up XOR
@@ -296,8 +311,11 @@ def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
     path = tmp_path / "wave.txt"
     rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
     write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
-    log = "\n".join(f"LEVEL {vector} X {levels[vector]} IVPWR 1e-12 IVPB {leaks[vector]}" for vector in range(4))
-    return run.analyse(cell, corner, sequence, hold, log, path)
+    values = {}
+    for vector in range(4):
+        values |= {f"level.{vector}.X": levels[vector], f"level.{vector}.IVPWR": 1e-12,
+                   f"level.{vector}.IVPB": leaks[vector]}
+    return run.analyse(cell, corner, sequence, hold, values, path)
 
 
 def synthetic_xor(tmp_path, slow_step, slow_delay):

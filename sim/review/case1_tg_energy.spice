@@ -65,6 +65,7 @@ tran 0.5n 8u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata $data v(a_i) v(b_i) v(a_bi) v(b_bi) v(a_r) v(b_r) v(a_si) v(b_si) v(cin_i) v(cout_i) v(sum_i) i(vpwr_i) i(va_i) i(vb_i) i(vcin_i) v(cin_bi) v(cin_b) v(cout_b) v(sum_b) i(vpwr_b) i(vbuf_b) i(va_b) i(vb_b) i(vcin_b) i(vm_b) v(cin_si) v(cin_s) v(cout_s) v(sum_s) i(vpwr_s) i(vbuf_s) i(va_s) i(vb_s) i(vcin_s) i(vm_s) v(cin_r) v(cout_r) v(sum_r) i(vpwr_r) i(va_r) i(vb_r) i(vcin_r) v(cal) i(vcal) v(rc_in) v(rc_out)
+echo "BENCH DONE"
 quit
 .endc
 .end

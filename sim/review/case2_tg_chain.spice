@@ -107,6 +107,7 @@ tran 0.5n 10u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata $data v(c0_tci) v(c1_tci) v(c2_tci) v(c3_tci) v(c4_tci) i(vpwr_tci) i(vcin_tci) v(c0_tcb) v(c1_tcb) v(c2_tcb) v(c3_tcb) v(c4_tcb) i(vpwr_tcb) i(vcin_tcb) v(cin_tcbi) i(vbuf_tcb) i(vm_tcb) v(c0_tao) v(c1_tao) i(vpwr_tao) i(vcin_tao) v(c0_taf) v(c1_taf) i(vpwr_taf) i(vcin_taf) v(c0_tan) v(c1_tan) i(vpwr_tan) i(vcin_tan) v(c0_rci) v(c1_rci) v(c2_rci) v(c3_rci) v(c4_rci) i(vpwr_rci) i(vcin_rci) v(c0_rcb) v(c1_rcb) v(c2_rcb) v(c3_rcb) v(c4_rcb) i(vpwr_rcb) i(vcin_rcb) v(cin_rcbi) i(vbuf_rcb) i(vm_rcb) v(c0_rao) v(c1_rao) i(vpwr_rao) i(vcin_rao) v(c0_raf) v(c1_raf) i(vpwr_raf) i(vcin_raf) v(c0_ran) v(c1_ran) i(vpwr_ran) i(vcin_ran)
+echo "BENCH DONE"
 quit
 .endc
 .end

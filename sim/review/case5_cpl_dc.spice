@@ -15,7 +15,8 @@ csu_n sum_n 0 10f
 
 .control
 op
-print $probes
+$results
+echo "BENCH DONE"
 quit
 .endc
 .end

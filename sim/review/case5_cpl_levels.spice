@@ -30,6 +30,7 @@ csu_u sum_u 0 10f
 set wr_singlescale
 set wr_vecnames
 $sweep
+echo "BENCH DONE"
 quit
 .endc
 .end

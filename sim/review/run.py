@@ -296,7 +296,7 @@ def case5():
     nodes = [f"v({node}_n)" for node in (*PASS_NODES, *OUTPUTS)]
     for corner in (TT, SS):
         point = spice.run("case5_cpl_dc.spice", f"case5_dc_{corner}", corner,
-                          {"va": "0", "vb": "0.5", "vc": "0.5", "probes": " ".join(nodes)}, printed=nodes)
+                          {"va": "0", "vb": "0.5", "vc": "0.5"}, printed_names=nodes)
         held = result[corner]["held 011"]
         result[corner]["operating point 011"] = {
             "largest difference V": max(abs(point[name] - held[name]) for name in nodes),

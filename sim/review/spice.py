@@ -1,80 +1,71 @@
-"""Run one review bench in ngspice, in its own folder under build/review, on one thread."""
+"""Run one review bench in ngspice, in its own folder under build/review, through the characteriser's runner."""
 
-import os
-import re
-import subprocess
 from pathlib import Path
 from string import Template
 
+from grapl.char import runner
+from grapl.char.runner import CharError
 from measure import MeasureError, read_wrdata
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BUILD = ROOT / "build" / "review"
-
-CORNERS = {
-    "tt_025C_0v50": ("tt", 25),
-    "ss_n40C_0v50": ("ss", -40),
-}
+SENTINEL = "BENCH DONE"
 
 
-def models_text(corner):
-    process, temp = CORNERS[corner]
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MeasureError("PDK_ROOT is not set")
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise MeasureError(f"{library}: no model library")
-    return f"* models for {corner}\n.lib {library} {process}\n.temp {temp}\n"
+def corner_of(name):
+    try:
+        corners = runner.load_corners()
+    except CharError as error:
+        raise MeasureError(str(error)) from None
+    if name not in corners:
+        raise MeasureError(f"no locked corner {name}")
+    return corners[name]
 
 
-def run(bench, folder, corner, values=None, outputs=("wave.dat",), printed=None):
-    """Fill BENCH's placeholders, run it in build/review/FOLDER and return its waveforms.
-
-    A bench that writes several waveform files names them in OUTPUTS, and gets a list back.
-    A bench that prints an operating point names its vectors in PRINTED and gets their values.
-    """
-    run_dir = BUILD / folder
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "models.spice").write_text(models_text(corner))
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    fields = {"models": "models.spice", "cells": str(HERE / "cells.spice"), "data": "wave.dat"}
-    fields.update(values or {})
-    deck = Template((HERE / bench).read_text()).substitute(fields)
-    (run_dir / "bench.spice").write_text(deck)
-    for stale in (*outputs, "run.log"):
-        (run_dir / stale).unlink(missing_ok=True)
-
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", "bench.spice"], cwd=run_dir, env=env,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    (run_dir / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise MeasureError(f"{run_dir}: ngspice exit {result.returncode}, see run.log")
-    for line in result.stdout.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "could not find" in lowered:
-            raise MeasureError(f"{run_dir}: {line.strip()}")
-    if printed is not None:
-        return read_printed(result.stdout, printed, run_dir)
-    waves = [read_wrdata(run_dir / name) for name in outputs]
-    return waves[0] if outputs == ("wave.dat",) else waves
+def result_lines(names):
+    """Deck lines that print each vector of NAMES as a RESULT line under its own name."""
+    lines = []
+    for index, name in enumerate(names):
+        lines += [f"let printed{index} = {name}", f'echo "RESULT {name} $&printed{index}"']
+    return "\n".join(lines)
 
 
-def read_printed(log, names, where="log"):
-    """Values of NAMES from ngspice `print` lines (name = value)."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{where}: {line.strip()}") from None
+def printed(values, names, where="log"):
+    """The values of NAMES among the RESULT values of a run."""
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{where}: no printed value for {', '.join(missing)}")
-    return values
+    return {name: values[name] for name in names}
+
+
+def run(bench, folder, corner, values=None, outputs=("wave.dat",), printed_names=None):
+    """Fill BENCH's placeholders, run it in build/review/FOLDER and return its waveforms.
+
+    A bench that writes several waveform files names them in OUTPUTS, and gets a list back.
+    A bench that prints an operating point names its vectors in PRINTED_NAMES (its deck takes
+    them as $results) and gets their values.
+    """
+    run_dir = BUILD / folder
+    try:
+        runner.prepare(run_dir, bench, corner)
+        models = runner.models_header(corner_of(corner), bench)
+    except CharError as error:
+        raise MeasureError(str(error)) from None
+    (run_dir / "models.spice").write_text(f"* models for {corner}\n{models}")
+    fields = {"models": "models.spice", "cells": str(HERE / "cells.spice"), "data": "wave.dat"}
+    if printed_names is not None:
+        fields["results"] = result_lines(printed_names)
+    fields.update(values or {})
+    deck = Template((HERE / bench).read_text()).substitute(fields)
+    (run_dir / "bench.spice").write_text(deck)
+
+    try:
+        log, _ = runner.run_ngspice(run_dir, bench, corner, deck="bench.spice", sentinel=SENTINEL)
+        found = runner.read_results(log, bench, corner)
+    except CharError as error:
+        raise MeasureError(f"{run_dir}: {error}") from None
+    if printed_names is not None:
+        return printed(found, printed_names, run_dir)
+    waves = [read_wrdata(run_dir / name) for name in outputs]
+    return waves[0] if outputs == ("wave.dat",) else waves

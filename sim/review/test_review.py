@@ -205,11 +205,15 @@ def test_refused_test_cell(tmp_path, monkeypatch, width, lvtn_bottom, message):
 
 # printed operating points
 
-def test_read_printed():
+def test_printed_values():
     import spice
-    log = "Note: foo\nv(p_n) = 3.420193e-01\nv(co_n) = 2.539969e-01\n"
-    assert spice.read_printed(log, ["v(p_n)", "v(co_n)"]) == {"v(p_n)": 0.3420193, "v(co_n)": 0.2539969}
+    from grapl.char.runner import CharError, read_results
+    lines = spice.result_lines(["v(p_n)", "v(co_n)"]).splitlines()
+    assert lines == ["let printed0 = v(p_n)", 'echo "RESULT v(p_n) $&printed0"',
+                     "let printed1 = v(co_n)", 'echo "RESULT v(co_n) $&printed1"']
+    values = read_results("Note: foo\nRESULT v(p_n) 3.420193e-01\nRESULT v(co_n) 2.539969e-01\n", "case5", "tt")
+    assert spice.printed(values, ["v(p_n)", "v(co_n)"]) == {"v(p_n)": 0.3420193, "v(co_n)": 0.2539969}
     with pytest.raises(MeasureError):
-        spice.read_printed(log, ["v(p_n)", "v(s_n)"])
-    with pytest.raises(MeasureError):
-        spice.read_printed("v(p_n) = 3.4e-01x\n", ["v(p_n)"])
+        spice.printed(values, ["v(p_n)", "v(s_n)"])
+    with pytest.raises(CharError):
+        read_results("RESULT v(p_n) 3.4e-01x\n", "case5", "tt")

@@ -26,6 +26,7 @@ tran 10n 40u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata $data v(sum_t) v(cout_t) v(sum_r) v(cout_r)
+echo "BENCH DONE"
 quit
 .endc
 .end

@@ -11,9 +11,6 @@ worked from DC runs of the devices that drive them.
 import argparse
 import json
 import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -23,13 +20,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
+import drive  # noqa: E402
 import sizing  # noqa: E402
+from grapl.char import runner  # noqa: E402
+from grapl.char.deck import euler_sequence as arc_sequence  # noqa: E402
+from grapl.char.runner import CharError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "size"
 LOAD = 10e-15
 KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+SENTINEL = "BENCH DONE"
+OPTIONS = ".option scale=1e-6 gmin=1e-18"
 
 
 @dataclass(frozen=True)
@@ -41,10 +43,20 @@ class Corner:
     ramp: float
 
 
-CORNERS = {
-    "tt_025C_0v50": Corner("tt_025C_0v50", "tt", 25, 0.5, 20e-9),
-    "ss_n40C_0v50": Corner("ss_n40C_0v50", "ss", -40, 0.5, 1e-6),
-}
+# input ramps of the study, per locked corner
+RAMPS = {"tt_025C_0v50": 20e-9, "ss_n40C_0v50": 1e-6}
+
+
+def sizing_corners():
+    locked = runner.load_corners()
+    missing = sorted(set(RAMPS) - set(locked))
+    if missing:
+        raise SystemExit(f"no locked corner {', '.join(missing)}")
+    return {name: Corner(name, corner.process, corner.temp, corner.vdd, RAMPS[name])
+            for name, corner in locked.items() if name in RAMPS}
+
+
+CORNERS = sizing_corners()
 
 
 def xor(bits):
@@ -96,23 +108,7 @@ DEFAULT_CELLS = ["gr_xor2_1", "gr_xor2_1_12t", "gr_xor2_1_l015", "gr_maj3_1", "g
                  "kit_xor2_1", "kit_maj3_1"]
 
 
-# input sequence
-
-def arc_sequence(inputs):
-    """Input vectors, from all-low and back, that change every input in both directions
-    from every state of the others exactly once (an Euler circuit of the directed cube)."""
-    if inputs < 1:
-        raise ValueError("a cell needs at least one input")
-    unused = {vector: [vector ^ (1 << bit) for bit in range(inputs)] for vector in range(1 << inputs)}
-    stack, circuit = [0], []
-    while stack:
-        vector = stack[-1]
-        if unused[vector]:
-            stack.append(unused[vector].pop(0))
-        else:
-            circuit.append(stack.pop())
-    return circuit[::-1]
-
+# input vectors
 
 def bits_of(vector, inputs):
     return tuple((vector >> bit) & 1 for bit in range(inputs))
@@ -158,9 +154,7 @@ def write_deck(cell, corner, folder, hold, maxstep):
 
     lines = [
         f"* grapl sizing bench: {cell.name} at {corner.name}",
-        f'.lib "{expand(MODELS)}" {corner.process}',
-        ".option scale=1e-6 gmin=1e-18",
-        f".temp {corner.temp}",
+        *header(corner),
         f'.include "{expand(cell.netlist)}"',
         "",
         f"vpwr vpwr 0 {corner.vdd}",
@@ -190,7 +184,9 @@ def write_deck(cell, corner, folder, hold, maxstep):
             "let level_x = v(x)",
             "let level_i = -i(vpwr)",
             "let level_b = -i(vpb)",
-            f'echo "LEVEL {vector} X $&level_x IVPWR $&level_i IVPB $&level_b"',
+            f'echo "RESULT level.{vector}.X $&level_x"',
+            f'echo "RESULT level.{vector}.IVPWR $&level_i"',
+            f'echo "RESULT level.{vector}.IVPB $&level_b"',
         ]
     for pin in cell.pins:
         lines.append(f"alter v{pin.lower()} dc=0")
@@ -200,7 +196,7 @@ def write_deck(cell, corner, folder, hold, maxstep):
         f"tran {maxstep:.6e} {stop:.6e} 0 {maxstep:.6e}",
         "let ivpwr = -i(vpwr)",
         f"wrdata wave.txt {' '.join(wave_vectors(cell))}",
-        'echo "BENCH DONE"',
+        f'echo "{SENTINEL}"',
         ".endc",
         ".end",
     ]
@@ -209,36 +205,39 @@ def write_deck(cell, corner, folder, hold, maxstep):
     return deck, sequence
 
 
+# The characteriser's runner prepares the folder, runs ngspice and reads the RESULT lines;
+# its errors become MeasureError here, so that every sizing figure fails the same way.
+
+def header(corner):
+    try:
+        return [*runner.models_header(corner, "sizing bench").splitlines(), OPTIONS]
+    except CharError as error:
+        raise sizing.MeasureError(str(error)) from None
+
+
 def prepare(folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spinit = expand("$PDK_ROOT/sky130A/libs.tech/combined/spinit").read_text()
-    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
+    try:
+        runner.prepare(folder, folder.name, "sizing bench")
+    except CharError as error:
+        raise sizing.MeasureError(str(error)) from None
 
 
 def ngspice(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise sizing.MeasureError(f"ngspice exited {result.returncode} in {folder}")
-    for line in log.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "timestep too small" in line.lower():
-            raise sizing.MeasureError(f"ngspice reported '{line.strip()}' in {folder}")
-    if "BENCH DONE" not in result.stdout:
-        raise sizing.MeasureError(f"ngspice did not finish the bench in {folder}")
-    return result.stdout
+    """Run deck in folder; the values of its RESULT lines."""
+    try:
+        log, _ = runner.run_ngspice(folder, folder.name, "sizing bench", deck=deck.name, sentinel=SENTINEL)
+        return runner.read_results(log, folder.name, "sizing bench")
+    except CharError as error:
+        raise sizing.MeasureError(str(error)) from None
 
 
 # analysis
 
-def analyse(cell, corner, sequence, hold, log, wave_path):
+def analyse(cell, corner, sequence, hold, values, wave_path):
     inputs = len(cell.pins)
     vdd = corner.vdd
     states = range(1 << inputs)
-    levels = sizing.read_levels(log, states, ["X"])
+    levels = sizing.read_levels(values, states, ["X"])
 
     level_rows = []
     for vector in states:
@@ -333,8 +332,8 @@ def run_one(cell, corner, refine):
     folder = BUILD / f"{cell.name}_{corner.name}{suffix}"
     prepare(folder)
     deck, sequence = write_deck(cell, corner, folder, hold, maxstep)
-    log = ngspice(folder, deck)
-    return analyse(cell, corner, sequence, hold, log, folder / "wave.txt")
+    values = ngspice(folder, deck)
+    return analyse(cell, corner, sequence, hold, values, folder / "wave.txt")
 
 
 # hand check
@@ -356,55 +355,29 @@ HAND_ARCS = (
 )
 
 
-def device_line(netlist, name):
-    for line in expand(netlist).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] == name:
-            return fields
-    raise sizing.MeasureError(f"no device {name} in {netlist}")
-
-
 def drive_sweep(cell, arc, corner, folder):
     """DC sweep of the arc's series path, its output node swept from 0 to vdd."""
     prepare(folder)
     vdd = corner.vdd
-    rail = vdd if arc.rising_output else 0
     lines = [
         f"* grapl drive sweep: {cell.name} {arc.pin} {'rise' if arc.rising_input else 'fall'} "
         f"{arc.side} at {corner.name}",
-        f'.lib "{expand(MODELS)}" {corner.process}',
-        ".option scale=1e-6 gmin=1e-18",
-        f".temp {corner.temp}",
-        f"vx x 0 {vdd / 2}",
-        f"vrail rail 0 {rail}",
-        f"vhigh high 0 {vdd}",
-        "vlow low 0 0",
-    ]
-    node = "x"
-    for index, (name, gate) in enumerate(arc.devices):
-        fields = device_line(cell.netlist, name)
-        model = fields[5]
-        bulk = "high" if "pfet" in model else "low"
-        after = "rail" if index == len(arc.devices) - 1 else f"s{index}"
-        sizes = " ".join(fields[6:])
-        lines.append(f"x{name.lower()} {node} {'high' if gate else 'low'} {after} {bulk} {model} {sizes}")
-        node = after
-    lines += [
+        *header(corner),
+        *drive.rail_lines(vdd),
+        *drive.drive_lines(expand(cell.netlist), arc.devices, arc.rising_output, vdd, "arc"),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"dc vx 0 {vdd} {vdd / 100}",
-        "wrdata drive.txt i(vx)",
-        'echo "BENCH DONE"',
+        *drive.sweep_lines(vdd, "arc"),
+        f'echo "{SENTINEL}"',
         ".endc",
         ".end",
     ]
     deck = folder / "drive.spice"
     deck.write_text("\n".join(lines) + "\n")
     ngspice(folder, deck)
-    sweep = sizing.read_wrdata(folder / "drive.txt", ["i(vx)"], scale="v-sweep")
-    return sweep["v-sweep"], sweep["i(vx)"]
+    return drive.read_sweep(folder, "arc")
 
 
 # In state A=0 B=0 of gr_xor2_1, nor is high and X low, so VPWR leaks through the two
@@ -416,36 +389,22 @@ def off_current(cell, names, corner, folder):
     """Sum of the off currents of the named devices at |Vgs| = 0 and |Vds| = vdd."""
     prepare(folder)
     vdd = corner.vdd
+    elements, control = drive.off_lines(expand(cell.netlist), names, vdd, "hand")
     lines = [
         f"* grapl off current: {cell.name} {' '.join(names)} at {corner.name}",
-        f'.lib "{expand(MODELS)}" {corner.process}',
-        ".option scale=1e-6 gmin=1e-18",
-        f".temp {corner.temp}",
-        f"vhigh high 0 {vdd}",
-        "vlow low 0 0",
+        *header(corner),
+        *drive.rail_lines(vdd),
+        *elements,
+        ".control",
+        "op",
+        *control,
+        f'echo "{SENTINEL}"',
+        ".endc",
+        ".end",
     ]
-    for name in names:
-        fields = device_line(cell.netlist, name)
-        model = fields[5]
-        rail = "high" if "pfet" in model else "low"
-        drain = 0 if "pfet" in model else vdd
-        lines.append(f"vd{name.lower()} d{name.lower()} 0 {drain}")
-        lines.append(f"x{name.lower()} d{name.lower()} {rail} {rail} {rail} {model} {' '.join(fields[6:])}")
-    lines += [".control", "op"]
-    for name in names:
-        lines += [f"let off_{name.lower()} = abs(i(vd{name.lower()}))",
-                  f'echo "OFF {name} $&off_{name.lower()}"']
-    lines += ['echo "BENCH DONE"', ".endc", ".end"]
     deck = folder / "off.spice"
     deck.write_text("\n".join(lines) + "\n")
-    log = ngspice(folder, deck)
-    total = 0.0
-    for name in names:
-        match = re.search(rf"^OFF {name}\s+(\S+)", log, re.MULTILINE)
-        if not match:
-            raise sizing.MeasureError(f"no OFF line for {name} in {folder}")
-        total += float(match.group(1))
-    return total
+    return drive.off_total(ngspice(folder, deck), names, "hand")
 
 
 def hand_check(result, corner):
@@ -529,11 +488,8 @@ def device_currents(corner):
     vdd = corner.vdd
     lines = [
         f"* grapl device currents at {corner.name}",
-        f'.lib "{expand(MODELS)}" {corner.process}',
-        ".option scale=1e-6 gmin=1e-18",
-        f".temp {corner.temp}",
-        f"vhigh high 0 {vdd}",
-        "vlow low 0 0",
+        *header(corner),
+        *drive.rail_lines(vdd),
     ]
     probes = []
     for index, (model, width, length) in enumerate(DEVICE_SIZES):
@@ -546,18 +502,17 @@ def device_currents(corner):
             probes.append(name)
     lines += [".control", "op"]
     for name in probes:
-        lines += [f"let i_{name} = abs(i(vd{name}))", f'echo "CURRENT {name} $&i_{name}"']
-    lines += ['echo "BENCH DONE"', ".endc", ".end"]
+        lines += [f"let i_{name} = abs(i(vd{name}))", f'echo "RESULT current.{name} $&i_{name}"']
+    lines += [f'echo "{SENTINEL}"', ".endc", ".end"]
     deck = folder / "devices.spice"
     deck.write_text("\n".join(lines) + "\n")
-    log = ngspice(folder, deck)
+    printed = ngspice(folder, deck)
 
     values = {}
     for name in probes:
-        match = re.search(rf"^CURRENT {name}\s+(\S+)", log, re.MULTILINE)
-        if not match:
-            raise sizing.MeasureError(f"no CURRENT line for {name} in {folder}")
-        values[name] = float(match.group(1))
+        if f"current.{name}" not in printed:
+            raise sizing.MeasureError(f"no current of {name} in {folder}")
+        values[name] = printed[f"current.{name}"]
     return [{"model": model, "w": width, "l": length,
              "on": values[f"on{index}"], "off": values[f"off{index}"]}
             for index, (model, width, length) in enumerate(DEVICE_SIZES)]

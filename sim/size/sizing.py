@@ -5,8 +5,6 @@ into settled levels, delays, slews, energies and leakage. Every function raises
 MeasureError on input it cannot read, so a bench that failed never yields a figure.
 """
 
-import math
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,44 +13,22 @@ from grapl.waves import WaveError as MeasureError
 from grapl.waves import read_wrdata  # noqa: F401  (the runner reads waveforms through here)
 
 
-# operating points from the log
+# operating points
 
-LEVEL_LINE = re.compile(r"^LEVEL\s+(\d+)\s+(.*)$")
+def read_levels(values, vectors, outputs):
+    """Operating points of a bench, {vector: {name: value}}, from its RESULT values.
 
-
-def read_levels(text, vectors, outputs):
-    """Parse the LEVEL lines of a bench log into {vector: {name: value}}.
-
-    Each line is 'LEVEL index NAME value NAME value ...'. Every vector must appear once,
-    with every output and the currents out of VPWR and VPB.
+    The bench prints level.VECTOR.NAME for every output and for the currents out of VPWR
+    and VPB (IVPWR, IVPB). Every one must be there.
     """
     levels = {}
-    for line in text.splitlines():
-        match = LEVEL_LINE.match(line.strip())
-        if not match:
-            continue
-        index = int(match.group(1))
-        fields = match.group(2).split()
-        if len(fields) % 2:
-            raise MeasureError(f"garbled level line: {line!r}")
-        values = {}
-        for name, value in zip(fields[0::2], fields[1::2]):
-            try:
-                values[name] = float(value)
-            except ValueError as error:
-                raise MeasureError(f"garbled level line: {line!r}") from error
-            if not math.isfinite(values[name]):
-                raise MeasureError(f"level line with a value that is not finite: {line!r}")
-        if index in levels:
-            raise MeasureError(f"vector {index} has two level lines")
-        levels[index] = values
-
     for index in vectors:
-        if index not in levels:
-            raise MeasureError(f"no level line for vector {index}")
+        levels[index] = {}
         for name in (*outputs, "IVPWR", "IVPB"):
-            if name not in levels[index]:
-                raise MeasureError(f"level line of vector {index} has no {name}")
+            key = f"level.{index}.{name}"
+            if key not in values:
+                raise MeasureError(f"no {name} for vector {index}")
+            levels[index][name] = values[key]
     return levels
 
 

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the primitives (build/prim), the cells and their views (build/gds, build/mag, build/lef). It makes a Python venv in `.venv` from `pyproject.toml` on its first run. `make test` runs the unit tests, then `make`, then a whole `signoff run` of `signoff/primitives.toml` and of `signoff/grapl.toml`, and writes each stage's time to build/stage-times.txt.
+`make` builds the primitives (build/prim) and the cells (build/gds, build/mag, build/lef), extracts the cells with `signoff extract` (build/extracted), characterises them at both corners (build/char) and writes their Liberty and Verilog views (build/lib, build/verilog). It makes a Python venv in `.venv` from `pyproject.toml` on its first run. `make test` runs the unit tests, then the same steps, then a whole `signoff run` of `signoff/primitives.toml` and of `signoff/grapl.toml`, and writes each stage's time to build/stage-times.txt. `make views` copies the built LEF, Liberty and Verilog over the committed ones after a change that moves them.
 
 The tools come from the machine: Magic, Netgen, KLayout, ngspice and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and the items there are not signed off.
 
@@ -26,18 +26,20 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 
 The sizes are those of `make cells` on 2026-12-19. Our cells are 1.5 to 1.6 times as wide as the kit's. The generated channel holds three li1 tracks under the hvtp band, so some nets jump on met1, and every pin column sits on the router's grid. Each datasheet in doc/cells gives the figures at 0.5 V.
 
-The other cells of the specification (gr_fa_1, gr_ha_1, gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the Liberty and Verilog views, the routed block and the study are not built yet. Each has its row in `signoff/pending`.
+The other cells of the specification (gr_fa_1, gr_ha_1, gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed block and the study are not built yet. Each has its row in `signoff/pending`.
 
 ## Layout
 
 | path | contents |
 | --- | --- |
-| grapl/ | rule table, layers, primitives (devices, vias, taps), .mag and LEF writers, schematic reader, the placement, routing and compaction models and their solver wrapper, the row template and the cell generator |
-| cells/ | cell schematics (the LVS reference), and cells/prim/ for the primitives |
-| lef/ | committed LEF, held equal to build/lef by `signoff run` |
-| doc/ | datasheets (doc/cells) and the design review table |
+| grapl/ | rule table, layers, primitives (devices, vias, taps), .mag, LEF, Liberty and Verilog writers, schematic reader, the placement, routing and compaction models and their solver wrapper, the row template and the cell generator |
+| grapl/char/ | the characteriser: decks, the ngspice runner and the results it writes (doc/characterisation.md) |
+| cells/ | cell schematics (the LVS reference), cells/functions.toml with each cell's Boolean function, and cells/prim/ for the primitives |
+| lef/, lib/, verilog/ | committed LEF, Liberty (one file per corner) and Verilog, held equal to build/ by `signoff run` |
+| doc/ | datasheets (doc/cells), the generator and characterisation notes and the design review table |
 | signoff/ | sign-off configurations, the locked corners and limits, and the pending list |
 | sim/ | sizing and review benches |
+| scripts/ | the CI stage timer and the characterisation benchmark (scripts/char_bench) |
 | tests/ | unit tests; tests/cases holds our inputs, tests/faults the planted-fault patches |
 
 The row template, routing channel and solver models are described in doc/generator.md.

@@ -64,50 +64,79 @@ The 12-device form (two input inverters and a complementary XOR stage, sim/size/
 
 ## Figures at 0.5 V
 
-These come from `.venv/bin/python sim/size/run.py --arcs --hand`, run on 2026-12-19 with ngspice 45 on the schematic, beside the kit's sky130_fd_sc_hd__xor2_1 schematic read from the PDK. The models are libs.tech/combined. The output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other input, and each vector is held for 4 us (tt) and 200 us (ss), or 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V.
+These come from the netlist that `signoff extract signoff/grapl.toml gr_xor2_1` writes from the layout, with its drawn junction areas and 6.04 fF of wiring capacitance. The kit's sky130_fd_sc_hd__xor2_1 was extracted from the kit's layout the same way. Both ran through the sizing bench on 2026-12-19 with ngspice 45 and the libs.tech/combined models:
 
-| figure | gr_xor2_1, tt | kit xor2_1, tt | gr_xor2_1, ss | kit xor2_1, ss |
-| --- | --- | --- | --- | --- |
-| highest low level | 0.02 mV | 0.00 mV | 0.00 mV | 0.01 mV |
-| lowest high level | 500.0 mV | 500.0 mV | 500.0 mV | 493.2 mV |
-| settled within 10 % in the hold | yes | yes | yes | no, the rising arcs end at 0.26 to 0.31 V after 20 ms |
-| worst delay | 250 ns | 5.18 us | 23.5 us | 18.9 ms |
-| worst rise / worst fall delay | 250 / 222 ns | 5.18 / 2.44 us | 23.5 / 10.8 us | 18.9 / 5.1 ms |
-| rise/fall balance | 1.12 | 2.12 | 2.18 | 3.68 |
-| worst slew | 273 ns | 6.14 us | 28.0 us | not reached |
-| energy per output transition | 1.51 fJ | 1.64 fJ | 1.48 fJ | 0.87 fJ, rises incomplete |
-| energy per rise / fall | 2.79 / 0.24 fJ | 2.91 / 0.36 fJ | 2.74 / 0.22 fJ | 1.41 / 0.33 fJ |
-| leakage, least to largest | 2.45 to 5.41 pW | 26 to 50 fW | 15 to 26 fW | 15 to 25 fW |
+```
+.venv/bin/python sim/size/run.py --cells --arcs --variant \
+    xor2_ext=gr_xor2_1:build/extracted/gr_xor2_1.spice \
+    kitxor2_ext=kit_xor2_1:build/extracted/sky130_fd_sc_hd__xor2_1.spice
+```
 
-The settled levels come from an operating point in each input state, and both cells are within 10 % of the rails at both corners. The kit cell works at 0.5 V but its hvt pull-ups make it 21 times slower at tt. At ss -40 C it needs close to 20 ms for a rising output.
+The output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other input, and each vector is held for 4 us (tt) and 200 us (ss), or 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V. The schematic columns come from the run of the same bench on cells/gr_xor2_1.spice (`.venv/bin/python sim/size/run.py --arcs --hand`, 2026-12-19) that the sizing above quotes.
 
-The rise/fall balance is 1.12 at tt but 2.18 at ss -40 C, where every output rise takes more than twice the worst fall. This is the cell's weakest figure. X rises through two 0.55 um pfets in series (XP5 with XP3 or XP4), and from tt to ss -40 C a pfet_01v8 loses 100 times its current while the l = 0.25 um nfet loses 35 times. The series pfets give 13.7 nA against 14.1 nA for the A-B stack at tt, but 0.132 nA against 0.370 nA at ss (see the checks below). A wider single finger cannot close the gap, because the row template stops the p row at 0.55 um beside 0.42 um nfets, and even 1.0 um would give only 0.41 nA against 0.30 nA. The specification gives no limit for the balance, so no check passes or fails on it, and the imbalance at ss stands as a known shortfall of this sizing.
+| figure | extracted, tt | schematic, tt | kit xor2_1 extracted, tt | extracted, ss | schematic, ss | kit xor2_1 extracted, ss |
+| --- | --- | --- | --- | --- | --- | --- |
+| highest low level | 0.02 mV | 0.02 mV | 0.00 mV | 0.00 mV | 0.00 mV | 31.8 mV |
+| lowest high level | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV |
+| settled within 10 % in the hold | yes | yes | yes | yes | yes | no |
+| worst delay | 308.5 ns | 250 ns | 6.06 us | 28.4 us | 23.5 us | not reached in 20 ms |
+| worst rise / worst fall delay | 308.5 / 267.7 ns | 250 / 222 ns | 6.06 / 3.95 us | 28.4 / 18.0 us | 23.5 / 10.8 us | not reached |
+| rise/fall balance | 1.15 | 1.12 | 1.54 | 1.58 | 2.18 | not reached |
+| worst slew | 307 ns | 273 ns | 7.04 us | 31.5 us | 28.0 us | not reached |
+| energy per output transition | 1.86 fJ | 1.51 fJ | 2.00 fJ | 1.81 fJ | 1.48 fJ | not meaningful |
+| energy per rise / fall | 3.22 / 0.50 fJ | 2.79 / 0.24 fJ | 3.38 / 0.62 fJ | 3.15 / 0.47 fJ | 2.74 / 0.22 fJ | not meaningful |
+| leakage, least to largest | 2.43 to 5.39 pW | 2.45 to 5.41 pW | 2.3 to 26.0 fW | 0.3 to 0.5 fW | 15 to 26 fW | not meaningful |
 
-Delay of each arc:
+Our cell settles on both rails at both corners. The kit cell works at tt but is 20 times slower, because its pull-ups are pfet_01v8_hvt. At ss -40 C its rising outputs reach only 0.24 to 0.26 V by the end of the 20 ms hold. Its operating point in state A = 1, B = 1 was found only by ngspice's transient fallback, after gmin and source stepping had failed, and it sits at 31.8 mV with a negative supply current. Its ss energy and leakage are therefore left out.
+
+The extracted figures differ from the schematic ones by more than 10 % in these places:
+
+- **Delay, +23 % at tt and +21 % at ss.** The drawn junctions and 6.04 fF of wiring load every node. The schematic has neither.
+- **Worst fall at ss, +66 %** (18.0 us against 10.8 us). The slowest fall is X falling with the other input low. It waits for `nor` to rise through the two series pfets XP1 and XP2, which are weakest at ss, and `nor` now carries its drain junctions and 0.80 fF of wiring. The balance improves from 2.18 to 1.58 because the falls slowed more than the rises.
+- **Slew, +12 % at both corners.** X carries the drain junctions of XN3, XN4 and XP5 and 0.45 fF of wiring.
+- **Energy, +23 %.** More capacitance is charged from VPWR on every edge.
+- **ss leakage, 50 times lower.** The schematic has no drain and source areas, so the models give each reverse-biased junction a fixed saturation current of about 10 fA. The extracted devices have their drawn areas, and the whole cell leaks 0.3 to 0.5 fW. The tt leakage is the off pfets' channel current and agrees within 1 %.
+
+X rises through two 0.55 um pfets in series (XP5 with XP3 or XP4). From tt to ss -40 C a pfet_01v8 loses 100 times its current, while the l = 0.25 um nfet loses 35 times, so the rise is the worst arc at both corners. A wider single finger cannot close the gap, because the row template stops the p row at 0.55 um beside 0.42 um nfets. The specification gives no limit for the balance.
+
+Delay of each arc (extracted):
 
 | arc | side input | X | tt delay | tt slew | ss delay | ss slew |
 | --- | --- | --- | --- | --- | --- | --- |
-| A rise | B = 0 | rise | 249 ns | 268 ns | 23.3 us | 27.7 us |
-| A fall | B = 0 | fall | 175 ns | 125 ns | 10.8 us | 4.8 us |
-| B rise | A = 0 | rise | 250 ns | 273 ns | 23.4 us | 28.0 us |
-| A rise | B = 1 | fall | 222 ns | 253 ns | 8.3 us | 9.6 us |
-| B fall | A = 1 | rise | 229 ns | 268 ns | 22.9 us | 27.7 us |
-| B rise | A = 1 | fall | 218 ns | 253 ns | 8.2 us | 9.6 us |
-| A fall | B = 1 | rise | 237 ns | 273 ns | 23.5 us | 28.0 us |
-| B fall | A = 0 | fall | 167 ns | 125 ns | 10.3 us | 4.8 us |
+| A rise | B = 0 | rise | 296 ns | 295 ns | 26.6 us | 30.5 us |
+| A fall | B = 0 | fall | 252 ns | 141 ns | 18.0 us | 5.7 us |
+| B rise | A = 0 | rise | 309 ns | 307 ns | 28.2 us | 31.5 us |
+| A rise | B = 1 | fall | 268 ns | 288 ns | 9.8 us | 10.8 us |
+| B fall | A = 1 | rise | 272 ns | 295 ns | 26.9 us | 30.5 us |
+| B rise | A = 1 | fall | 257 ns | 288 ns | 9.6 us | 10.8 us |
+| A fall | B = 1 | rise | 287 ns | 307 ns | 28.4 us | 31.5 us |
+| B fall | A = 0 | fall | 241 ns | 141 ns | 17.4 us | 5.7 us |
 
-Leakage in each input state:
+Leakage in each input state (extracted):
 
 | A | B | tt | ss |
 | --- | --- | --- | --- |
-| 0 | 0 | 3.03 pW | 15 fW |
-| 1 | 0 | 2.45 pW | 25 fW |
-| 0 | 1 | 3.04 pW | 25 fW |
-| 1 | 1 | 5.41 pW | 26 fW |
+| 0 | 0 | 3.02 pW | 0.3 fW |
+| 1 | 0 | 2.43 pW | 0.3 fW |
+| 0 | 1 | 3.02 pW | 0.3 fW |
+| 1 | 1 | 5.39 pW | 0.5 fW |
 
-At tt the leakage is the channel current of the off pfets. At ss -40 C the channel current is smaller than the junction current that the models give a device with no drain and source area (BSIM4 uses a fixed saturation current of 1e-14 A when the area and perimeter are zero). Every schematic device here, and in the kit schematic, is such a device, so the ss leakage is about 10 fA per reverse-biased junction in both cells. The extracted netlist will replace it with the drawn areas. The schematic also has no diffusion capacitance, so the extracted delays will be somewhat longer.
+## Liberty
 
-## Checks on the figures
+The Liberty files lib/grapl__tt_025C_0v50.lib and lib/grapl__ss_n40C_0v50.lib come from `make char libs` on 2026-12-19, on the same extracted netlist (doc/characterisation.md). Their slew index follows the cell's speed: 77.5 to 1240 ns at tt and 8 to 128 us at ss. The loads are 2.5 to 40 fF at both corners. The figures below are at the middle slew (310 ns and 32 us) and 10 fF, so they are slower than the bench above, which drives with a 20 ns or 1 us ramp. signoff's arcs check simulates every table again, and in `signoff run signoff/grapl.toml` on 2026-12-19 every arc, capacitance, energy and leakage item of gr_xor2_1 passed at both corners.
+
+| figure | tt | ss |
+| --- | --- | --- |
+| worst delay (B to X rise) | 510 ns | 50.2 us |
+| largest delay in the tables (1240 ns or 128 us slew, 40 fF) | 1.66 us | 170 us |
+| mean internal energy per output transition | 0.58 fJ | 0.55 fJ |
+| leakage, mean and largest state | 3.46 and 5.39 pW | 0.37 and 0.48 fW |
+| pin capacitance A, rise / fall | 2.51 / 2.43 fF | 2.32 / 2.32 fF |
+| pin capacitance B, rise / fall | 2.70 / 2.81 fF | 2.72 / 2.76 fF |
+
+Internal energy leaves out the C V² that the supply spends on the load on an output rise, which is why it is smaller than the bench's energy per transition.
+
+## Checks on the schematic figures
 
 Two arcs have one stage only and were compared with hand figures from a DC run of the devices that drive them, taking C as the 10 fF load. The runner fails if any of these falls outside 0.7 to 1.4 times the hand figure.
 
