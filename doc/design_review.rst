@@ -153,3 +153,13 @@ Found while building
      - high
      - The characterisation decks set gmin to 1e-18 (1e-18 and 1e-21 agree within 0.3 %), and signoff/grapl.toml sets the same in [spice] options for signoff's runs.
      - tests/test_char_hand.py compares one leakage state at each corner with the off currents of the devices that carry it. ``signoff run signoff/grapl.toml``, check arcs, items CELL/ss_n40C_0v50/leakage/STATE, which print the figure at the configured gmin and at 1e-15.
+   * - B6
+     - A cell whose gate contacts use only the lowest track drew its npc band from 0.745 to 1.115 um. The kit's cells draw npc from 0.975 to 1.345 um at their side edges (420 of the kit's 430 single-height cells), so beside nand2_1 or dfxtp_1 the two bands overlapped by 0.14 um, and signoff's abutment check reported 8 npc.1 errors on a one-contact inverter. gr_xor2_1 and gr_maj3_1 use both tracks and hid it.
+     - medium
+     - The npc band runs the full width from the lower of 0.975 um and the lowest gate licon less 0.1 um to the higher of 1.345 um and the highest gate licon plus 0.1 um. The build stops if the band comes within licon.4 of a diffusion licon.
+     - ``signoff run tests/cases/cells/edge.toml --only drc,abutment`` on the inverter edge_inv (failed before the fix, passes after), tests/test_npc.py, and tests/test_review_config.py validating that configuration.
+   * - B7
+     - The LEF called a port an output when it touched diffusion, so an input that drives only a pass device's source came out as OUTPUT (tg_and2, a transmission-gate AND, had PIN A DIRECTION OUTPUT).
+     - medium
+     - Pin directions come from cells/functions.toml. A port that the function does not name, or a function pin with no port, stops the build.
+     - tests/test_lef.py, on tests/cases/cells/tg_and2.spice.

@@ -1,11 +1,11 @@
-"""Build cells: python -m grapl.build [--out build] [--mag] CELL ..."""
+"""Build cells: python -m grapl.build [--out build] [--mag] [--source cells] [--functions TABLE] CELL ..."""
 
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from grapl import cell, compact, lef, magic, schematic
+from grapl import cell, compact, function, lef, magic, schematic
 from grapl.place import DEFAULT_BUDGET
 from grapl.solve import Budget, SolveError
 
@@ -19,16 +19,22 @@ BUDGETS = {
 }
 
 
-def build(name, out, spacings=compact.SPACINGS, mag=False):
-    layout = cell.generate(Path("cells") / f"{name}.spice", BUDGETS, spacings)
-    ports = schematic.read(Path("cells") / f"{name}.spice").ports
+def build(name, out, spacings=compact.SPACINGS, mag=False, source=Path("cells"), functions=function.TABLE):
+    path = Path(source) / f"{name}.spice"
+    ports = schematic.read(path).ports
+
+    # pin directions come from the function, and a port it leaves out stops the build before solving
+    cell_function = function.load(name, functions)
+    lef.directions(cell_function, ports)
+
+    layout = cell.generate(path, BUDGETS, spacings)
     for folder in ("gds", "mag", "lef", "solve"):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     layout.drawing.write_gds(out / "gds" / f"{name}.gds")
     if mag:
         magic.write_mag(layout.drawing, out / "mag" / f"{name}.mag", ports=ports)
-    lef.write(layout, out / "lef" / f"{name}.lef", ports)
+    lef.write(layout, out / "lef" / f"{name}.lef", ports, cell_function)
     summary = {"cell": name, "width_um": layout.width / 1000, "sites": layout.width // 460,
                "placements_tried": layout.tried, "placement_drawn": layout.chosen, "solves": layout.solves}
     (out / "solve" / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
@@ -39,12 +45,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m grapl.build")
     parser.add_argument("--out", default="build")
     parser.add_argument("--mag", action="store_true", help="also write the Magic view")
+    parser.add_argument("--source", default="cells", help="folder of the schematics")
+    parser.add_argument("--functions", default=str(function.TABLE), help="function table")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     status = 0
     for name in args.cells:
         try:
-            layout = build(name, Path(args.out), mag=args.mag)
+            layout = build(name, Path(args.out), mag=args.mag, source=Path(args.source),
+                           functions=Path(args.functions))
         except (cell.CellError, SolveError, schematic.SchematicError, magic.MagError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1

@@ -12,11 +12,11 @@ from grapl import compact, place, route, schematic
 from grapl.compact import Shape
 from grapl.shapes import Drawing, nm
 from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI_PAD_X, LICON,
-                            N_LICON_BOTTOM, NDIFF_BOTTOM, NPC_ENCLOSURE, NSDM_BOTTOM, NSDM_TOP,
+                            N_LICON_BOTTOM, NDIFF_BOTTOM, NSDM_BOTTOM, NSDM_TOP,
                             NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, PDIFF_TOP,
                             POLY_PAD_X, POLY_PAD_Y, PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1,
                             RAIL_OFFSET, RAIL_PITCH, ROW_MET1, SITE, TRACKS, band, check_widths,
-                            gate_tracks, stub)
+                            gate_tracks, npc_band, stub)
 from grapl.rules import rule
 from grapl.solve import Infeasible, solve
 from grapl.vias import via_stack
@@ -297,7 +297,6 @@ class Layout:
     drawing: Drawing
     width: int
     pins: dict  # net -> list of li1 Rects
-    directions: dict  # net -> "input" / "output"
     solves: dict  # model -> summed solver counts over every placement tried
     tried: int  # placements tried
     chosen: int  # the one drawn, counted from 0
@@ -362,8 +361,7 @@ def generate(path, budgets, spacings=compact.SPACINGS):
     pins = {}
     for name in ports:
         pins[name] = [box for box in drawing.on("li1") if box.net == name]
-    directions = {found.net.name: found.net.direction for found in routes.values() if found.net.direction}
-    return Layout(cell, drawing, sites * SITE, pins, directions, counts, len(excluded), chosen_attempt)
+    return Layout(cell, drawing, sites * SITE, pins, counts, len(excluded), chosen_attempt)
 
 
 def gate_lengths(elements, by_name):
@@ -444,12 +442,20 @@ def draw(cell, elements, shapes, xs, width, routes, geometry, sch):
         if high > low or found.route.jumper:
             d.rect(layer, (xs[low] - HALF_LI) / um, y0 / um, (xs[high] + HALF_LI) / um, y1 / um, name)
 
-    # npc band over the gate contacts, to the cell edges as the kit's cells draw it
-    used = sorted({found.route.track for found in routes.values() if found.route.track is not None
-                   if any(t.kind == "gate" for t in found.net.terminals)})
-    if used:
-        d.rect("npc", 0, (TRACKS[used[0]] - LICON // 2 - NPC_ENCLOSURE) / um, width / um,
-               (TRACKS[used[-1]] + LICON // 2 + NPC_ENCLOSURE) / um)
+    # npc, full width, over the edge band and every gate licon drawn (on poly, off diffusion)
+    def touches(box, layer):
+        return any(shape.x0 < box.x1 and box.x0 < shape.x1 and shape.y0 < box.y1 and box.y0 < shape.y1
+                   for shape in d.on(layer))
+
+    gate_licons, diffusion_licons = [], []
+    for box in d.on("licon"):
+        on_gate = touches(box, "poly") and not touches(box, "diff")
+        (gate_licons if on_gate else diffusion_licons).append((box.y0, box.y1))
+    try:
+        npc_bottom, npc_top = npc_band(gate_licons, diffusion_licons)
+    except ValueError as error:
+        raise CellError(f"{cell}: {error}") from None
+    d.rect("npc", 0, npc_bottom / um, width / um, npc_top / um)
 
     # pin labels, on the column that compaction put on the grid
     for name, found in sorted(routes.items()):

@@ -18,8 +18,32 @@ def rect(box):
     return f"        RECT {um(box[0])} {um(box[1])} {um(box[2])} {um(box[3])} ;"
 
 
-def write(layout, path, ports):
+def directions(function, ports):
+    """INPUT or OUTPUT for every signal port, as the cell's function names it.
+
+    A pass device's input can touch only diffusion, so the drawing cannot tell the two apart.
+    """
+    signals = [port for port in ports if port not in SUPPLIES]
+    found = {}
+    for port in signals:
+        if port in function.inputs:
+            found[port] = "INPUT"
+        elif port in function.outputs:
+            found[port] = "OUTPUT"
+        else:
+            raise ValueError(f"{function.cell}: port {port} is not named in the cell's function")
+    unported = [pin for pin in (*function.inputs, *function.outputs) if pin not in signals]
+    if unported:
+        raise ValueError(f"{function.cell}: the function names {', '.join(unported)}, "
+                         "which the schematic has no signal port for")
+    return found
+
+
+def write(layout, path, ports, function):
     """ports: the schematic's port order; signal pins take their li1, supplies their rails."""
+    if function.cell != layout.name:
+        raise ValueError(f"{layout.name}: the function given is {function.cell}'s")
+    pin_directions = directions(function, ports)
     width = layout.width
     drawing = layout.drawing
     lines = [
@@ -48,10 +72,9 @@ def write(layout, path, ports):
             else:
                 shapes = [(0, 0, width, NWELL_BOTTOM)]
         else:
-            direction = layout.directions.get(port)
-            if direction is None:
+            if port not in layout.pins:
                 raise ValueError(f"{layout.name}: port {port} has no pin")
-            lines += [f"    DIRECTION {direction.upper()} ;", "    USE SIGNAL ;"]
+            lines += [f"    DIRECTION {pin_directions[port]} ;", "    USE SIGNAL ;"]
             layer = "li1"
             shapes = [(b.x0, b.y0, b.x1, b.y1) for b in layout.pins[port]]
             if not shapes:

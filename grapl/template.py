@@ -76,6 +76,10 @@ POLY_PAD_Y = LICON // 2 + nm(rule("licon.8a"))
 LI_PAD_X = LICON // 2 + LI_ENCLOSURE
 NPC_ENCLOSURE = nm(0.1)
 
+# Every single-height kit cell that draws npc at a side edge covers this y range there, so a
+# band that covers it too merges with any kit neighbour over 0.37 um and keeps npc.1.
+NPC_EDGE = (nm(0.975), nm(1.345))
+
 N_WIDTH_MIN = nm(0.42)
 P_WIDTH_MIN = nm(0.42)
 
@@ -130,4 +134,24 @@ def stub(row, track, rail=False):
         return bottom, top
     top = HEIGHT + RAIL_LI1 if rail else P_STRAP[1]
     bottom = P_STRAP[0] if track is None else min(P_STRAP[0], band(track)[0])
+    return bottom, top
+
+
+def npc_band(gate_licons, diffusion_licons):
+    """The y extent of the full-width npc: the edge band, grown to enclose every gate licon.
+
+    Both arguments are lists of (y0, y1). The band may not come within licon.4 of a
+    licon on diffusion.
+    """
+    bottom, top = NPC_EDGE
+    for y0, y1 in gate_licons:
+        if y0 >= y1:
+            raise ValueError(f"gate licon from {y0 / 1000} to {y1 / 1000} um is empty")
+        bottom = min(bottom, y0 - NPC_ENCLOSURE)
+        top = max(top, y1 + NPC_ENCLOSURE)
+    clear = nm(rule("licon.4"))
+    for y0, y1 in diffusion_licons:
+        if y0 < top + clear and y1 > bottom - clear:
+            raise ValueError(f"npc from {bottom / 1000} to {top / 1000} um comes within licon.4 "
+                             f"({clear / 1000} um) of a diffusion licon at {y0 / 1000} to {y1 / 1000} um")
     return bottom, top

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from grapl import cell, lef
+from grapl import cell, function, lef
 from grapl.build import BUDGETS
 from grapl.template import HEIGHT, MCON_HALF, PIN_GRID_Y, RAIL_OFFSET, SITE
 
@@ -68,7 +68,8 @@ def test_rebuild_writes_the_same_gds(tmp_path):
 
 def test_lef_lists_size_pins_and_covers_all_li1(nand2, tmp_path):
     path = tmp_path / "nand2.lef"
-    lef.write(nand2, path, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    lef.write(nand2, path, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+              function.load("nand2", CASES / "functions.toml"))
     text = path.read_text()
     assert f"SIZE {nand2.width / 1000:.3f} BY 2.720 ;" in text
     for pin in ("A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"):
@@ -78,9 +79,9 @@ def test_lef_lists_size_pins_and_covers_all_li1(nand2, tmp_path):
     assert rects >= li1
 
 
-def test_lef_refuses_a_port_without_a_pin(nand2, tmp_path):
-    with pytest.raises(ValueError, match="port Z has no pin"):
-        lef.write(nand2, tmp_path / "bad.lef", ["A", "Z"])
+def test_lef_refuses_a_port_the_function_does_not_name(nand2, tmp_path):
+    with pytest.raises(ValueError, match="nand2: port Z is not named in the cell's function"):
+        lef.write(nand2, tmp_path / "bad.lef", ["A", "B", "Y", "Z"], function.load("nand2", CASES / "functions.toml"))
 
 
 @pytest.mark.parametrize("name", ["gr_xor2_1", "gr_maj3_1"])

@@ -20,11 +20,11 @@ def test_full_adder():
     kinds = [device.kind for device in cell.devices]
     assert kinds.count("n") == 14 and kinds.count("p") == 14
     for device in cell.devices:
-        assert device.l == 0.15 and device.nf == 1
+        assert device.nf == 1
         if device.kind == "n":
-            assert device.flavour == "nfet_01v8" and 0.42 <= device.w <= 0.65
+            assert device.flavour == "nfet_01v8" and (device.w, device.l) == (0.42, 0.25)
         else:
-            assert device.flavour == "pfet_01v8" and 0.42 <= device.w <= 0.84
+            assert device.flavour == "pfet_01v8" and (device.w, device.l) == (0.55, 0.15)
 
     # stage sizes: carry 10, sum 14, inverters 4
     stages = [device.name[3] for device in cell.devices]

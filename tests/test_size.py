@@ -4,6 +4,7 @@ import importlib.util
 import math
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -272,6 +273,10 @@ def test_ngspice_gives_the_printed_values(tmp_path, monkeypatch):
 
 # whole analysis on a made-up XOR
 
+def xor(vector):
+    return (vector & 1) ^ (vector >> 1 & 1)
+
+
 def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
     """Analysis of an ideal XOR whose output moves linearly, step i with delays[i] and a half
     transition of moves[i] (never, where the delay is None), and vector v settling at levels[v]
@@ -293,7 +298,7 @@ def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
     for index in range(1, len(sequence)):
         before, after = sequence[index - 1], sequence[index]
         start = index * hold
-        new = run.xor(run.bits_of(after, 2)) * VDD
+        new = xor(after) * VDD
         add(start, before, level)
         add(start + ramp, after, level)
         delay, move = delays[index - 1], moves[index - 1]
@@ -322,7 +327,7 @@ def synthetic_xor(tmp_path, slow_step, slow_delay):
     """Every step 100 ns, except slow_step, which takes slow_delay or never moves when that is None."""
     sequence = run.arc_sequence(2)
     delays = [slow_delay if index == slow_step else 100e-9 for index in range(1, len(sequence))]
-    levels = [run.xor(run.bits_of(vector, 2)) * (VDD - 2e-3) + 1e-3 for vector in range(4)]
+    levels = [xor(vector) * (VDD - 2e-3) + 1e-3 for vector in range(4)]
     leaks = [vector * 1e-15 for vector in range(4)]
     return xor_analysis(tmp_path, sequence, delays, [50e-9] * len(delays), levels, leaks)
 
@@ -378,7 +383,7 @@ def synthetic_each_own(tmp_path, reverse):
 @pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
 def test_analyse_reports_every_extreme(tmp_path, reverse):
     result, (sequence, delays, moves, levels, leaks) = synthetic_each_own(tmp_path, reverse)
-    rising = [run.xor(run.bits_of(vector, 2)) == 1 for vector in sequence[1:]]
+    rising = [xor(vector) == 1 for vector in sequence[1:]]
     rise_delays = [delay for delay, up in zip(delays, rising) if up]
     fall_delays = [delay for delay, up in zip(delays, rising) if not up]
     assert len(result["arcs"]) == len(delays)
@@ -444,3 +449,281 @@ def test_verdict_fails_our_cell_only():
 ])
 def test_verdict_catches_a_factor_of_two(row, leakage):
     assert run.find_failures([verdict_result("gr_xor2_1")], hand_check(row, leakage))
+
+
+# whole analysis on a made-up half adder, two outputs
+
+HALF_ADDER = run.Cell("test_ha", "gr_ha_1", "cells/gr_ha_1.spice", "gr_ha_1", run.OUR_HOLD, ("nand", "sumb"))
+DRAW = 1e-9
+BASE = 1e-12
+
+
+def half_adder(vector):
+    a, b = vector & 1, vector >> 1 & 1
+    return {"COUT": a & b, "SUM": a ^ b}
+
+
+def pwl_column(points, times):
+    moments, values = zip(*points)
+    return np.interp(times, moments, values)
+
+
+def half_adder_analysis(tmp_path, sequence, timing, levels, leaks):
+    """Analysis of an ideal half adder. timing[(step, output)] is (delay, half transition) of each
+    output that the step moves, or (None, None) where it never moves; a rising output draws DRAW
+    from VPWR while it moves. levels[vector] is {output: settled level}."""
+    hold, ramp = 4e-6, run.CORNERS["tt_025C_0v50"].ramp
+    stop = len(sequence) * hold
+    inputs = {"a": [(0.0, 0.0)], "b": [(0.0, 0.0)]}
+    outputs = {"COUT": [(0.0, 0.0)], "SUM": [(0.0, 0.0)]}
+    draws = []
+    for index in range(1, len(sequence)):
+        before, after = sequence[index - 1], sequence[index]
+        start = index * hold
+        for bit, pin in enumerate(("a", "b")):
+            old, new = (before >> bit) & 1, (after >> bit) & 1
+            if old != new:
+                inputs[pin] += [(start, old * VDD), (start + ramp, new * VDD)]
+        for output, new in half_adder(after).items():
+            old = half_adder(before)[output]
+            if old == new:
+                continue
+            delay, move = timing[(index, output)]
+            if delay is None:
+                continue
+            half = start + ramp / 2 + delay
+            outputs[output] += [(half - move, old * VDD), (half + move, new * VDD)]
+            if new:
+                draws.append((half - move, half + move))
+    for points in (*inputs.values(), *outputs.values()):
+        points.append((stop, points[-1][1]))
+
+    edges = {moment for points in (*inputs.values(), *outputs.values()) for moment, _ in points}
+    for first, last in draws:
+        edges |= {first - 1e-12, first, last, last + 1e-12}
+    times = np.array(sorted(edges))
+    current = np.full_like(times, BASE)
+    for first, last in draws:
+        current += pwl_column([(0.0, 0.0), (first - 1e-12, 0.0), (first, DRAW), (last, DRAW),
+                               (last + 1e-12, 0.0), (stop, 0.0)], times)
+    columns = [times, pwl_column(inputs["a"], times), pwl_column(inputs["b"], times),
+               pwl_column(outputs["COUT"], times), pwl_column(outputs["SUM"], times), current,
+               np.zeros_like(times), np.zeros_like(times)]
+    path = tmp_path / "wave.txt"
+    write_wave(path, ["time", "v(a)", "v(b)", "v(cout)", "v(sum)", "ivpwr", "v(xdut.nand)", "v(xdut.sumb)"],
+               list(zip(*columns)))
+
+    values = {}
+    for vector in range(4):
+        for output, level in levels[vector].items():
+            values[f"level.{vector}.{output}"] = level
+        values |= {f"level.{vector}.IVPWR": BASE, f"level.{vector}.IVPB": leaks[vector]}
+    return run.analyse(HALF_ADDER, run.CORNERS["tt_025C_0v50"], sequence, hold, values, path)
+
+
+def adder_steps(sequence):
+    """(step, output, rising) of every output move, in step order."""
+    moves = []
+    for index in range(1, len(sequence)):
+        old, new = half_adder(sequence[index - 1]), half_adder(sequence[index])
+        for output in ("COUT", "SUM"):
+            if old[output] != new[output]:
+                moves.append((index, output, bool(new[output])))
+    return moves
+
+
+def adder_case(reverse):
+    """Every output move has its own delay and transition. The two orders put the worst of
+    each output and edge at different places among its moves (first of two COUT rises forward,
+    last of two reversed), and the two outputs' worsts differ."""
+    sequence = run.arc_sequence(2)
+    if reverse:
+        sequence = sequence[::-1]
+    moves = adder_steps(sequence)
+    delays = [100e-9 + 13e-9 * ((7 * index) % len(moves)) for index in range(len(moves))]
+    halves = [30e-9 + 4e-9 * ((5 * index) % len(moves)) for index in range(len(moves))]
+    timing = {(step, output): (delay, half) for (step, output, _), delay, half in zip(moves, delays, halves)}
+    levels = {0: {"COUT": 1e-3, "SUM": 2e-3}, 1: {"COUT": 3e-3, "SUM": VDD - 4e-3},
+              2: {"COUT": 5e-4, "SUM": VDD - 1e-3}, 3: {"COUT": VDD - 2e-3, "SUM": 4e-4}}
+    if reverse:
+        levels = {0: {"COUT": 5e-4, "SUM": 4e-4}, 1: {"COUT": 1e-3, "SUM": VDD - 1e-3},
+                  2: {"COUT": 3e-3, "SUM": VDD - 4e-3}, 3: {"COUT": VDD - 2e-3, "SUM": 2e-3}}
+    leaks = [3e-15, 1e-15, 4e-15, 2e-15][::-1 if reverse else 1]
+    return sequence, moves, timing, levels, leaks
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_two_outputs_every_extreme(tmp_path, reverse):
+    sequence, moves, timing, levels, leaks = adder_case(reverse)
+    result = half_adder_analysis(tmp_path, sequence, timing, levels, leaks)
+    assert len(result["arcs"]) == len(moves) == 12
+    assert result["levels_ok"] and result["settled_ok"] and result["all_crossed"]
+
+    for output in ("COUT", "SUM"):
+        for rising, key in ((True, "worst_rise"), (False, "worst_fall")):
+            own = [timing[(step, name)][0] for step, name, up in moves if name == output and up == rising]
+            assert result["outputs"][output][key] == pytest.approx(max(own), rel=1e-6)
+        slews = [timing[(step, name)][1] * 2 * 0.6 for step, name, _ in moves if name == output]
+        assert result["outputs"][output]["worst_slew"] == pytest.approx(max(slews), rel=1e-6)
+    every = [timing[(step, name)][0] for step, name, _ in moves]
+    assert result["worst_delay"] == pytest.approx(max(every), rel=1e-6)
+    assert result["outputs"]["COUT"]["worst_delay"] != pytest.approx(result["outputs"]["SUM"]["worst_delay"])
+
+    lows = [row[output] for vector, row in levels.items() for output in row if not half_adder(vector)[output]]
+    highs = [row[output] for vector, row in levels.items() for output in row if half_adder(vector)[output]]
+    assert result["highest_low"] == pytest.approx(max(lows))
+    assert result["lowest_high"] == pytest.approx(min(highs))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_two_outputs_share_the_step_energy(tmp_path, reverse):
+    sequence, moves, timing, levels, leaks = adder_case(reverse)
+    result = half_adder_analysis(tmp_path, sequence, timing, levels, leaks)
+    for arc in result["arcs"]:
+        moved = [(name, up) for step, name, up in moves if step == arc["step"]]
+        drawn = sum(VDD * DRAW * 2 * timing[(arc["step"], name)][1] for name, up in moved if up)
+        assert arc["energy"] == pytest.approx(drawn / len(moved), rel=1e-3, abs=1e-21)
+    shared = [arc for arc in result["arcs"] if len([step for step, _, _ in moves if step == arc["step"]]) == 2]
+    assert len(shared) == 8 and all(arc["energy"] > 0 for arc in shared)
+    total = sum(arc["energy"] for arc in result["arcs"])
+    assert result["energy"] == pytest.approx(total / 12, rel=1e-9)
+
+
+def test_an_output_that_never_moves_is_a_miss(tmp_path):
+    sequence, moves, timing, levels, leaks = adder_case(False)
+    # the last move, so that no later move of the output starts from the wrong level
+    step, output, _ = moves[-1]
+    timing[(step, output)] = (None, None)
+    result = half_adder_analysis(tmp_path, sequence, timing, levels, leaks)
+    assert not result["all_crossed"] and not result["settled_ok"]
+    assert result["outputs"][output]["worst_delay"] is None
+    other = "SUM" if output == "COUT" else "COUT"
+    assert result["outputs"][other]["worst_delay"] is not None
+
+
+def test_an_output_missing_from_the_levels_fails(tmp_path):
+    sequence, moves, timing, levels, leaks = adder_case(False)
+    del levels[2]["SUM"]
+    with pytest.raises(MeasureError, match="no SUM for vector 2"):
+        half_adder_analysis(tmp_path, sequence, timing, levels, leaks)
+
+
+def test_an_output_missing_from_the_wave_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, ["time", "v(a)", "v(b)", "v(cout)", "ivpwr", "v(xdut.nand)", "v(xdut.sumb)"],
+               [[0.0] * 7, [1e-6] + [0.0] * 6])
+    values = {f"level.{vector}.{name}": 0.0 for vector in range(4) for name in ("COUT", "SUM", "IVPWR", "IVPB")}
+    with pytest.raises(MeasureError, match="header"):
+        run.analyse(HALF_ADDER, run.CORNERS["tt_025C_0v50"], run.arc_sequence(2), 4e-6, values, path)
+
+
+# deck nodes and device figures
+
+def test_instance_follows_the_port_order(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt gr_ha_1 B A VPWR VGND VPB VNB SUM COUT\n.ends\n")
+    nodes = run.instance_nodes(HALF_ADDER, netlist, run.CORNERS["tt_025C_0v50"])
+    assert nodes == ["b", "a", "vpwr", "vgnd", "vpb", "vnb", "sum", "cout"]
+
+
+@pytest.mark.parametrize("ports", ["A B VGND VNB VPB VPWR COUT", "A B VGND VNB VPB VPWR COUT SUM X"])
+def test_instance_needs_exactly_the_ports(tmp_path, ports):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt gr_ha_1 {ports}\n.ends\n")
+    with pytest.raises(MeasureError):
+        run.instance_nodes(HALF_ADDER, netlist, run.CORNERS["tt_025C_0v50"])
+
+
+DEVICES = """* test cell
+.subckt other A Y VGND VNB VPB VPWR
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=9 l=9
+.ends
+.subckt gr_ha_1 A B VGND VNB VPB VPWR COUT SUM
+XP1 COUT A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=2
+XN1 COUT A VGND VNB sky130_fd_pr__nfet_01v8
++ w=420000u l=250000u
+X2 SUM B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+.ends
+"""
+
+
+def test_device_figures(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(DEVICES)
+    figures = run.device_figures(replace(HALF_ADDER, netlist=str(netlist)))
+    assert figures["count"] == 3
+    assert figures["area"] == pytest.approx(1.1 * 0.15 + 2 * 0.42 * 0.25)
+    assert figures["width"] == pytest.approx(1.94)
+    assert (figures["p_fingers"], figures["n_fingers"]) == (2, 2)
+
+
+@pytest.mark.parametrize("text", [
+    DEVICES.replace(" l=0.25", ""),
+    DEVICES.replace("w=0.42", "w=wide"),
+    DEVICES.replace("nf=2", "nf=two"),
+    DEVICES.replace("sky130_fd_pr__nfet_01v8 w=0.42", "res w=0.42"),
+    DEVICES.replace(".subckt gr_ha_1", ".subckt gr_ha_2"),
+    DEVICES.split(".subckt gr_ha_1")[0] + ".subckt gr_ha_1 A B VGND VNB VPB VPWR COUT SUM\n.ends\n",
+])
+def test_device_figures_refuse_a_bad_netlist(tmp_path, text):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    with pytest.raises(MeasureError):
+        run.device_figures(replace(HALF_ADDER, netlist=str(netlist)))
+
+
+def test_every_listed_netlist_of_ours_reads():
+    for name in {name for group in run.GROUPS.values() for name in group}:
+        cell = run.CELLS[name]
+        if cell.netlist.startswith("$PDK_ROOT"):
+            continue
+        figures = run.device_figures(cell)
+        assert figures["count"] >= 10, name
+        assert set(cell.outputs) <= {"X", "COUT", "SUM"}
+
+
+# second simulation
+
+def second_bench(slew=150e-9, leakage=(5e-12, 6e-12, 7e-12, 9e-12)):
+    return {"cell": "gr_ha_1", "corner": "tt_025C_0v50", "worst_slew": slew,
+            "levels": [{"vector": vector, "leakage": value}
+                       for vector, value in zip(("00", "10", "01", "11"), leakage)]}
+
+
+def second_char(speed=150e-9, leakage=(5e-12, 6e-12, 7e-12, 9e-12), settled=True):
+    # the characteriser lists states first input most significant, so 10 and 01 trade places
+    states = [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    powers = [leakage[0], leakage[2], leakage[1], leakage[3]]
+    return {"settled": settled, "speed": speed if settled else None,
+            "leakage": [{"state": state, "power": power} for state, power in zip(states, powers)],
+            "capacitance": {"A": {"rise": 2e-15, "fall": 2e-15}}}
+
+
+def test_second_check_agrees():
+    check = run.second_check(second_bench(), second_char(), ("A", "B"))
+    assert all(row["ok"] for row in check["rows"]) and len(check["rows"]) == 5
+    assert run.find_failures([], [], [check]) == []
+
+
+@pytest.mark.parametrize("bench, char, figure", [
+    (second_bench(slew=300e-9), second_char(), "worst slew"),
+    (second_bench(slew=142e-9), second_char(), "worst slew"),
+    (second_bench(), second_char(speed=158e-9), "worst slew"),
+    (second_bench(leakage=(5e-12, 12e-12, 7e-12, 9e-12)), second_char(), "leakage 10"),
+    (second_bench(leakage=(5e-12, 7e-12, 6e-12, 9e-12)), second_char(), "leakage 10"),
+])
+def test_second_check_catches_a_disagreement(bench, char, figure):
+    check = run.second_check(bench, char, ("A", "B"))
+    failures = run.find_failures([], [], [check])
+    assert failures and all(figure in failure for failure in failures[:1])
+
+
+def test_second_check_needs_settled_levels_and_every_state():
+    with pytest.raises(MeasureError, match="did not settle"):
+        run.second_check(second_bench(), second_char(settled=False), ("A", "B"))
+    char = second_char()
+    char["leakage"] = char["leakage"][:3]
+    with pytest.raises(MeasureError, match="no state 11"):
+        run.second_check(second_bench(), char, ("A", "B"))
+    with pytest.raises(MeasureError, match="no worst slew"):
+        run.second_check(second_bench(slew=None), second_char(), ("A", "B"))

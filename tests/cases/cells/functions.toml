@@ -1,0 +1,18 @@
+# Functions of the generator's test cells, in the form of cells/functions.toml.
+
+[nand2]
+inputs = ["A", "B"]
+outputs = { Y = "!(A&B)" }
+
+[edge_inv]
+inputs = ["A"]
+outputs = { Y = "!A" }
+
+[tg_and2]
+inputs = ["A", "S"]
+outputs = { X = "A&S" }
+
+# nand2 with B renamed C, so that the schematic has a port the function does not name
+[nand2_renamed]
+inputs = ["A", "C"]
+outputs = { Y = "!(A&C)" }

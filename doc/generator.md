@@ -22,7 +22,7 @@ Every kit cell, the tap and fill cells included, draws hvtp from 1.25 um to its 
 
 Each diffusion strip carries one licon, near its rail, under a vertical li1 strap. VGND and VPWR straps run on into the li1 rails, which are joined to the met1 rails by mcon at the 0.46 um pitch. One licon is enough at the currents of a 0.5 V cell.
 
-The channel between the straps holds three li1 tracks at 0.93, 1.27 and 1.61 um. A gate contact (poly pad, licon and a li1 pad lying along the track) can sit only on a track whose licon keeps licon.14 (0.19 um) from both diffusion rows. With Wn up to 0.42 um and Wp up to 0.55 um that is the lower two tracks. The npc over the gate contacts runs the full cell width, as in the kit's cells.
+The channel between the straps holds three li1 tracks at 0.93, 1.27 and 1.61 um. A gate contact (poly pad, licon and a li1 pad lying along the track) can sit only on a track whose licon keeps licon.14 (0.19 um) from both diffusion rows. With Wn up to 0.42 um and Wp up to 0.55 um that is the lower two tracks. The npc is one full-width band that covers 0.975 to 1.345 um and every gate licon drawn by 0.1 um, so contacts on the 0.93 um track alone give 0.745 to 1.345 um, and the build stops if the band comes within licon.4 (0.09 um) of a diffusion licon. Every single-height kit cell that draws npc at its side edges (420 of the 430 in the kit's GDS, as tests/test_npc.py reads them) covers 0.975 to 1.345 um there, so the bands of abutted cells merge over at least 0.37 um and keep npc.1.
 
 Cells with nfet_01v8_lvt (none yet) must keep lvtn 0.38 um inside both side edges, so that an abutted kit cell's hvtp keeps lvtn.9, and start it 0.19 um or more above the bottom edge, so that a row mirrored about VGND keeps lvtn.2. The generator does not draw lvt rows yet.
 
