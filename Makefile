@@ -2,7 +2,7 @@
 PYTHON ?= .venv/bin/python
 VENV_STAMP = .venv/installed
 BUILD ?= build
-CELLS ?= gr_xor2_1 gr_maj3_1
+CELLS ?= gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
 CORNERS := tt_025C_0v50 ss_n40C_0v50
 
 export PYTHONPATH := $(CURDIR)

@@ -134,7 +134,7 @@ Found while building
      - A full-width hvtp band of 0.38 um along the top edge, with our p gates hvtp.4 below it, so the p row ends at 2.16 um and holds at most 0.55 um with two gate-contact tracks (doc/generator.md).
      - ``signoff run signoff/grapl.toml``, check abutment, item rows_2.72um.
    * - B2
-     - signoff counts a fault's new per-rule DRC items only when the clean run has no error item. While six cells are unbuilt, the compaction fault's licon.5 and licon.11 errors in gr_xor2_1 are not counted.
+     - signoff counts a fault's new per-rule DRC items only when the clean run has no error item. While cells of the specification are unbuilt (four after gr_ha_1 and gr_fa_1), the compaction fault's licon.5 and licon.11 errors in gr_xor2_1 are not counted.
      - medium
      - None in the project. The fault entry stays as the plan names it.
      - Pending row grapl:faults:compact_licon_gate (tool). tests/test_fault_compact.py and the lvs entry stand in.
@@ -163,3 +163,23 @@ Found while building
      - medium
      - Pin directions come from cells/functions.toml. A port that the function does not name, or a function pin with no port, stops the build.
      - tests/test_lef.py, on tests/cases/cells/tg_and2.spice.
+   * - B8
+     - The 28-device mirror adder, at the first cells' device sizes, did not route: none of the best 6 placements routed in the channel, because A, B, CIN and coutb all cross the middle columns and only two channel tracks could take a gate contact. A 16-device half adder routed only at the 22nd of 40 placements. The generator also caught an infeasible routing and moved on, so the drawn row was not a proved optimum.
+     - high
+     - Placement takes each routing proof as a nogood that both solvers see: the smallest window of columns whose own routing is infeasible is ruled out at any position and in both orientations (grapl/joint.py). Each net chooses among three channel runs in li1 or met1 and met1 over either row. The build fails on the placement model's last unsat answer, and nothing infeasible is dropped.
+     - gr_fa_1 (23 sites) and gr_ha_1 (15 sites) pass drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt in ``signoff run signoff/grapl.toml`` on 2026-12-20. tests/test_joint.py checks that a nogood window is refused and no smaller one is. tests/test_cell_counts.py runs gr_xor2_1 with a restricted router, which draws the second row after one nogood, and with no met1, where the build fails on the last unsat placement.
+   * - B9
+     - Gate contacts could sit only on the router's channel tracks. The 1.61 um track can never take one under the hvtp band, a row wider than 0.42 um leaves only the 1.27 um track, and a column whose n and p gates differ needs its two poly pads 0.54 um apart where the grid gives 0.34 um.
+     - high
+     - Gate contacts and in-cell li1 sit anywhere the rules allow, between limits set by their own column's fingers: licon.14 above the n finger, and licon.9 plus psdm.5a (0.235 um) below the p finger. Only pins keep a point on the router's grid. The first signoff run caught the p-side limit.
+     - tests/test_cell.py (every pin keeps a router-reachable grid point) and the drawn checks of all four cells in ``signoff run signoff/grapl.toml``.
+   * - B10
+     - The row template drew one n width and one p width per cell and refused a fingered device, so gr_fa_1's schematic (n 0.65, p 0.84) could not be drawn at its own sizes.
+     - medium
+     - Every finger is drawn at W/nf and L, and a device with nf > 1 becomes nf columns. A strip between columns of different widths steps where poly.7 and poly.4 allow (0.325 um between the gates) and breaks where they do not. A finger that no row can hold stops the build, naming the cell, the device and the limit.
+     - tests/test_cell.py (nand2_mixed builds with a width step, inv_fingered builds, inv_too_wide is refused), and ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` on the test cells.
+   * - B11
+     - A 21-column full adder with two-finger pull-ups (sim/size/candidates/gr_fa_1_pull.spice) needed 378,513 CP-SAT conflicts to place, against the budget of 60,000, and z3 had not confirmed it within 30 minutes.
+     - medium
+     - None yet. The placement budgets must be measured again for the larger cells (gr_fa_2, gr_fa_cpl_1) before they are built.
+     - Not covered: found by one run, and the candidate was not chosen.

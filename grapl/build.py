@@ -9,9 +9,9 @@ from grapl import cell, compact, function, lef, magic, schematic
 from grapl.place import DEFAULT_BUDGET
 from grapl.solve import Budget, SolveError
 
-# Budgets for the routing and compaction models, per solve. On gr_xor2_1 and gr_maj3_1 the
-# largest routing solve used under 30,000 rlimit and the largest compaction under 300,000,
-# with no more than a few CP-SAT conflicts (build/solve/NAME.json gives the totals).
+# Budgets for the routing and compaction models, per solve. The largest solves of the first
+# four cells are gr_fa_1's: routing took 5,584,297 rlimit and 1,701 CP-SAT conflicts, and the
+# two compaction solves 2,020,738 rlimit between them (build/solve/NAME.json gives the totals).
 BUDGETS = {
     "place": DEFAULT_BUDGET,
     "route": Budget(z3_rlimit=20_000_000, cpsat_conflicts=100_000),
@@ -36,7 +36,7 @@ def build(name, out, spacings=compact.SPACINGS, mag=False, source=Path("cells"),
         magic.write_mag(layout.drawing, out / "mag" / f"{name}.mag", ports=ports)
     lef.write(layout, out / "lef" / f"{name}.lef", ports, cell_function)
     summary = {"cell": name, "width_um": layout.width / 1000, "sites": layout.width // 460,
-               "placements_tried": layout.tried, "placement_drawn": layout.chosen, "solves": layout.solves}
+               "placement_rounds": layout.rounds, "routing_nogoods": layout.nogoods, "solves": layout.solves}
     (out / "solve" / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
     return layout
 

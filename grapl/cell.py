@@ -1,195 +1,60 @@
 """Generate a standard cell's layout from its transistor schematic.
 
-Placement orders the gate columns, routing gives each net a channel track, and compaction
-fixes the x of every column; all three are solved by z3 and CP-SAT, which must agree. This
-module turns the schematic into the elements those models see, then draws the solved cell
-on the row template.
+Placement and routing are asked as one question (grapl.joint), and compaction then fixes the x
+of every column; every model is solved by z3 and CP-SAT, which must agree. This module turns
+the solved row into the shapes compaction sees and draws the cell on the row template, every
+device at the width, length and finger count of its schematic line.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 
-from grapl import compact, place, route, schematic
+from grapl import compact, joint, route, schematic
 from grapl.compact import Shape
-from grapl.shapes import Drawing, nm
-from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI_PAD_X, LICON,
-                            N_LICON_BOTTOM, NDIFF_BOTTOM, NSDM_BOTTOM, NSDM_TOP,
-                            NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, PDIFF_TOP,
-                            POLY_PAD_X, POLY_PAD_Y, PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1,
-                            RAIL_OFFSET, RAIL_PITCH, ROW_MET1, SITE, TRACKS, band, check_widths,
-                            gate_tracks, npc_band, stub)
+from grapl.row import RAILS, CellError, fixed_places, gate_net, reach_of
+from grapl.route import ROUTER_PAD
 from grapl.rules import rule
-from grapl.solve import Infeasible, solve
+from grapl.shapes import Drawing, nm
+from grapl.solve import solve
+from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI_ENCLOSURE, LI_PAD_X,
+                            LI_SPACE, LICON, MCON_HALF, N_LICON_BOTTOM, NSDM_BOTTOM, NSDM_TOP,
+                            NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, POLY_PAD_X, POLY_PAD_Y,
+                            PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1, RAIL_OFFSET, RAIL_PITCH, SITE,
+                            band, contact_y, diff_band, gate_piece, npc_band, stub, width_limit)
 from grapl.vias import via_stack
 
-RAILS = {"n": "VGND", "p": "VPWR"}
-PLACEMENT_TRIES = 6
 WELLS = ("VPB", "VNB")
 POLY_END = nm(rule("poly.8"))
+# how far a wide pin's column may stand off a grid line: its li1 is LI_PAD_X either side,
+# and the router's mcon needs MCON_HALF
+PIN_TOLERANCE = LI_PAD_X - MCON_HALF
+
+# diffusion past a gate before a strip steps down to a narrower neighbour
+STEP_EXTENSION = nm(rule("poly.7"))
+
+__all__ = ["CellError", "Layout", "generate"]
 
 
-class CellError(Exception):
-    pass
+def via_shapes(net, y, trunk, alone):
+    """A jumper's mcon at (0, y) and its met1 pad, which reaches m1.5 past the cut along the run.
 
-
-@dataclass
-class Strip:
-    row: str
-    net: str
-    run: str
-    start: bool = False
-    end: bool = False
-    contacted: bool = False
-
-
-@dataclass
-class Element:
-    kind: str  # "contact" or "gate"
-    strips: dict = field(default_factory=dict)  # row -> Strip
-    column: place.Column | None = None
-    runs: dict = field(default_factory=dict)  # row -> run crossed by the gate
-
-
-def elements_of(placement):
-    """Contact and gate columns left to right, with breaks split into two contact columns."""
-    result = []
-    current = {"n": None, "p": None}
-    count = {"n": 0, "p": 0}
-
-    def new_run(row):
-        count[row] += 1
-        current[row] = f"{row}{count[row]}"
-        return current[row]
-
-    columns = placement.order
-    for slot in range(len(columns) + 1):
-        facing = {}
-        for row, nets in (("n", placement.n), ("p", placement.p)):
-            left = nets[slot - 1][1] if slot > 0 and nets[slot - 1] else None
-            right = nets[slot][0] if slot < len(columns) and nets[slot] else None
-            facing[row] = (left, right)
-        shared = {row: left is not None and left == right for row, (left, right) in facing.items()}
-        broken = any((left or right) and not shared[row] for row, (left, right) in facing.items())
-
-        if not broken:
-            element = Element("contact")
-            for row, (left, _) in facing.items():
-                if shared[row]:
-                    element.strips[row] = Strip(row, left, current[row])
-            result.append(element)
-        else:
-            ending = Element("contact")
-            starting = Element("contact")
-            for row, (left, right) in facing.items():
-                if shared[row]:
-                    ending.strips[row] = Strip(row, left, current[row])
-                    continue
-                if left is not None:
-                    ending.strips[row] = Strip(row, left, current[row], end=True)
-                    current[row] = None
-                if right is not None:
-                    starting.strips[row] = Strip(row, right, new_run(row), start=True)
-            if any(left is not None for left, _ in facing.values()):
-                result.append(ending)
-            if any(right is not None for _, right in facing.values()):
-                result.append(starting)
-
-        if slot < len(columns):
-            column = columns[slot]
-            gate = Element("gate", column=column)
-            for row in ("n", "p"):
-                if getattr(column, row) is not None:
-                    gate.runs[row] = current[row]
-            result.append(gate)
-    return result
-
-
-def gate_net(column):
-    nets = {finger.gate for finger in (column.p, column.n) if finger is not None}
-    if len(nets) != 1:
-        raise CellError(f"column {column.name} has gates on {sorted(nets)}; split poly is not drawn yet")
-    return nets.pop()
-
-
-def nets_of(cell, elements, ports):
-    """Mark contacted strips and collect the nets that need routing."""
-    terminals = {}
-    for index, element in enumerate(elements):
-        if element.kind == "gate":
-            terminals.setdefault(gate_net(element.column), []).append(route.Terminal(index, "gate"))
-        for row, strip in element.strips.items():
-            terminals.setdefault(strip.net, []).append(route.Terminal(index, row))
-
-    for index, element in enumerate(elements):
-        for row, strip in element.strips.items():
-            if strip.net in RAILS.values():
-                if strip.net != RAILS[row]:
-                    raise CellError(f"{cell}: {strip.net} on the {row} row is not drawn yet")
-                strip.contacted = True
-            elif len(terminals[strip.net]) > 1 or strip.net in ports:
-                strip.contacted = True
-            elif strip.start or strip.end:
-                raise CellError(f"{cell}: net {strip.net} has one terminal and no port")
-
-    nets = []
-    for name, found in sorted(terminals.items()):
-        if name in RAILS.values():
-            if any(t.kind == "gate" for t in found):
-                raise CellError(f"{cell}: gate tied to {name} is not drawn yet")
-            continue
-        contacted = [t for t in found
-                     if t.kind == "gate" or elements[t.element].strips[t.kind].contacted]
-        if len(contacted) < 2 and name not in ports:
-            continue
-        direction = None
-        if name in ports:
-            direction = "output" if any(t.kind != "gate" for t in contacted) else "input"
-        nets.append(route.Net(name, contacted, direction))
-    return nets
-
-
-@dataclass
-class Geometry:
-    n_width: int
-    p_width: int
-
-    def diff_y(self, row):
-        if row == "n":
-            return NDIFF_BOTTOM, NDIFF_BOTTOM + self.n_width
-        return PDIFF_TOP - self.p_width, PDIFF_TOP
-
-
-def row_widths(cell, sch):
-    widths = {"n": set(), "p": set()}
-    for device in sch.devices:
-        widths[device.kind].add(nm(device.w / device.nf))
-    for row, found in widths.items():
-        if len(found) != 1:
-            raise CellError(f"{cell}: the row template draws one {row} width a cell, "
-                            f"the schematic has {sorted(w / 1000 for w in found)}")
-    n_width, p_width = widths["n"].pop(), widths["p"].pop()
-    try:
-        check_widths(n_width, p_width)
-    except ValueError as error:
-        raise CellError(f"{cell}: {error}") from None
-    return Geometry(n_width, p_width)
-
-
-def via_shapes(net, y, trunk):
-    """A jumper's li1-to-met1 stack at (0, y), turned so that its met1 stretches along the run.
-
-    Stretched across, the met1 pad would come within m1.2 of a met1 run on the next track.
-    The li1 of the stack is left out, because the stub, strap or pad under it covers the cut.
+    A run of more than one column gives the pad its area (m1.6); a run alone in its column
+    takes the stack's pad, stretched along the run. Stretched across, the met1 pad would come
+    within m1.2 of a met1 run on the next track. The li1 of the stack is left out, because the
+    stub, strap or pad under it covers the cut.
     """
-    scratch = Drawing("scratch")
-    via_stack(scratch, 0.0, 0.0, net)
-    return [Shape(box.layer, box.y0, y + box.x0, box.y1, y + box.x1, net, "via", band=trunk)
-            for box in scratch.rects if box.layer in ("mcon", "met1")]
+    if alone:
+        scratch = Drawing("scratch")
+        via_stack(scratch, 0.0, 0.0, net)
+        return [Shape(box.layer, box.y0, y + box.x0, box.y1, y + box.x1, net, "via", band=trunk)
+                for box in scratch.rects if box.layer in ("mcon", "met1")]
+    along = MCON_HALF + nm(rule("m1.5"))
+    across = MCON_HALF + nm(rule("791_m1.4"))
+    return [Shape("mcon", -MCON_HALF, y - MCON_HALF, MCON_HALF, y + MCON_HALF, net, "via", band=trunk),
+            Shape("met1", -along, y - across, along, y + across, net, "via", band=trunk)]
 
 
 def run_y(found):
-    if found.route.row is not None:
-        return ROW_MET1[found.route.row]
-    return TRACKS[found.route.track]
+    return route.level_y(found.route.track, found.route.row)
 
 
 def run_band(found):
@@ -199,8 +64,155 @@ def run_band(found):
     return y - half, y + half
 
 
-def element_shapes(elements, routes, geometry, lengths):
+def neighbours(elements):
+    """For each gate element and row, the widths of the gates beside it in the same run."""
+    found = {}
+    last = {}
+    for index, element in enumerate(elements):
+        if element.kind != "gate":
+            continue
+        for row, run in element.runs.items():
+            width = element.column.finger(row).width
+            if row in last and last[row][1] == run:
+                before = last[row][0]
+                found.setdefault((before, row), {})["right"] = width
+                found.setdefault((index, row), {})["left"] = elements[before].column.finger(row).width
+            last[row] = (index, run)
+    return found
+
+
+def run_gates(elements):
+    """Gate elements of every diffusion run, with its start and end contact elements."""
+    runs = {}
+    for index, element in enumerate(elements):
+        for row, strip in element.strips.items():
+            entry = runs.setdefault(strip.run, {"row": row, "start": None, "end": None, "gates": []})
+            if strip.start:
+                entry["start"] = index
+            if strip.end:
+                entry["end"] = index
+        if element.kind == "gate":
+            for row, run in element.runs.items():
+                runs.setdefault(run, {"row": row, "start": None, "end": None, "gates": []})["gates"].append(index)
+    return runs
+
+
+def end_widths(elements):
+    """Width of the finger next to each run's start and end contact, by (element, row)."""
+    found = {}
+    for entry in run_gates(elements).values():
+        gates = entry["gates"]
+        row = entry["row"]
+        if entry["start"] is not None:
+            found[entry["start"], row] = elements[gates[0]].column.finger(row).width
+        if entry["end"] is not None:
+            found[entry["end"], row] = elements[gates[-1]].column.finger(row).width
+    return found
+
+
+def occupancy(routes):
+    """The nets that fill each li1 place of the routed row."""
+    taken = {}
+    for name, found in routes.items():
+        for place in found.route.li1:
+            taken.setdefault(place, set()).add(name)
+    return taken
+
+
+def gate_li1(index, found, reach, level, taken, trunk):
+    """li1 at a gate licon: the bar on to the run, and an enclosure that compaction may choose.
+
+    li.5 wants 0.08 um of li1 past the licon on two opposite sides. A li1 trunk through the
+    contact gives it left and right; otherwise a pad along the track (H) or the bar grown
+    past the licon (V, only where no other net's li1 comes within li.3) gives it.
+    """
+    shapes = []
+    net = found.net.name
+    pad_y = contact_y(reach, level)
+    if pad_y != level:
+        low, high = gate_piece(reach, level)
+        shapes.append(Shape("li1", -HALF_LI, low, HALF_LI, high, net, "bar", band=trunk))
+    on_trunk = not found.route.jumper and pad_y == level
+    first, last = found.span
+    left = LICON // 2 if on_trunk and index > first else LI_PAD_X
+    right = LICON // 2 if on_trunk and index < last else LI_PAD_X
+    if left == right == LICON // 2:
+        return shapes
+    # a pad that would face the run closer than li.3 runs on into it, leaving no notch
+    low, high = pad_y - HALF_LI, pad_y + HALF_LI
+    if 0 < (level - HALF_LI) - high < LI_SPACE:
+        high = level + HALF_LI
+    if 0 < low - (level + HALF_LI) < LI_SPACE:
+        low = level - HALF_LI
+    across = Shape("li1", -left, low, right, high, net, "pad", band=trunk)
+
+    grown = (pad_y - HALF_LI - LI_ENCLOSURE, pad_y + HALF_LI + LI_ENCLOSURE)
+    others = {name for place in route.places(grown) for name in taken.get((index, place), ())} - {net}
+    if others:
+        return shapes + [across]
+    choice = f"pad{index}"
+    along = Shape("li1", -HALF_LI, grown[0], HALF_LI, grown[1], net, "pad", band=trunk, variant=(choice, 1))
+    return shapes + [replace(across, variant=(choice, 0)), along]
+
+
+def pin_shapes(found, choice, index, bar, access, trunk):
+    """One of a pin's places: its li1 at its column, on a grid line or wider and within
+    PIN_TOLERANCE of one, and the router's pad at the access row kept clear of our met1 (not
+    drawn). Each of the two is a variant that compaction takes only for the pin it puts on the grid.
+    """
+    net = found.net.name
+    low, high = bar
+    if found.net.direction == "output":
+        # the wide pin covers the whole strap and stub, so it leaves no notch against the run
+        low, high = strap_extent(found, index)
+    shapes = []
+    for wide, half in ((0, HALF_LI), (1, LI_PAD_X)):
+        variant = (f"{choice}.{wide}", 1)
+        shapes.append(Shape("li1", -half, low, half, high, net, "pin", band=trunk, variant=variant))
+        reach = ROUTER_PAD + wide * PIN_TOLERANCE
+        shapes.append(Shape("met1", -reach, access - ROUTER_PAD, reach, access + ROUTER_PAD, None, "access",
+                            variant=variant))
+    return shapes
+
+
+def strap_extent(found, index):
+    """The y extent of a net's li1 at one of its contact columns."""
+    extents = [route.piece(terminal, found.route.track, found.route.row)
+               for terminal in found.net.terminals if terminal.element == index and terminal.kind in ("n", "p")]
+    return min(e[0] for e in extents), max(e[1] for e in extents)
+
+
+def pin_choices(routes, fixed):
+    """Every place each port's pin may take, by element: (net, choice, bar, access)."""
+    taken_li1 = occupancy(routes)
+    taken_met1 = {}
+    for name, found in routes.items():
+        for place in found.route.met1:
+            taken_met1.setdefault(place, set()).add(name)
+    found_choices = {}
+    for name, found in sorted(routes.items()):
+        if found.route.pin is None:
+            continue
+        for number, (index, bar, access) in enumerate(route.spare_pins(found, taken_li1, taken_met1, fixed)):
+            found_choices.setdefault(index, []).append((name, f"pin_{name}_{number}", bar, access))
+    return found_choices
+
+
+def pin_grid(choices):
+    """The compaction's grid choices for each port: every place of its pin, narrow or wide."""
+    groups = {}
+    for index, found in sorted(choices.items()):
+        for name, choice, _, _ in found:
+            for wide, tolerance in ((0, 0), (1, PIN_TOLERANCE)):
+                groups.setdefault(name, []).append(compact.Grid(index, tolerance, (f"{choice}.{wide}", 1)))
+    return [groups[name] for name in sorted(groups)]
+
+
+def element_shapes(elements, routes, choices):
     """Each element's shapes in local x, as the compaction model sees them."""
+    beside = neighbours(elements)
+    ends = end_widths(elements)
+    taken = occupancy(routes)
     result = []
     for index, element in enumerate(elements):
         shapes = []
@@ -221,9 +233,9 @@ def element_shapes(elements, routes, geometry, lengths):
 
         if element.kind == "contact":
             for row, strip in element.strips.items():
-                y0, y1 = geometry.diff_y(row)
                 if strip.start or strip.end:
-                    shapes.append(Shape("diff", -DIFF_END, y0, DIFF_END, y1, None, "diff",
+                    y0, y1 = diff_band(row, ends[index, row])
+                    shapes.append(Shape("diff", -DIFF_END, y0, DIFF_END, y1, None, f"{row}diff",
                                         frozenset({strip.run})))
                 if not strip.contacted:
                     continue
@@ -231,8 +243,13 @@ def element_shapes(elements, routes, geometry, lengths):
                     licon = (N_LICON_BOTTOM, N_LICON_BOTTOM + LICON)
                 else:
                     licon = (P_LICON_TOP - LICON, P_LICON_TOP)
-                track = routes[strip.net].route.track if strip.net in routes else None
-                bottom, top = stub(row, track, rail=strip.net == RAILS[row])
+                if strip.net == RAILS[row]:
+                    bottom, top = stub(row, None, rail=True)
+                elif strip.net in routes:
+                    found = routes[strip.net].route
+                    bottom, top = route.piece(route.Terminal(index, row), found.track, found.row)
+                else:
+                    bottom, top = stub(row, None)
                 shapes.append(Shape("licon", -LICON // 2, licon[0], LICON // 2, licon[1],
                                     strip.net, "diff"))
                 shapes.append(Shape("li1", -HALF_LI, bottom, HALF_LI, top, strip.net, "strap",
@@ -240,26 +257,44 @@ def element_shapes(elements, routes, geometry, lengths):
         else:
             column = element.column
             net = gate_net(column)
-            track = routes[net].route.track
-            pad_y = TRACKS[track]
+            level = run_y(routes[net])
+            reach = reach_of(column)
+            pad_y = contact_y(reach, level)
+
             # one poly line, whose width can change under the pad between the rows
-            length = lengths[column.name]
-            runs = frozenset(element.runs.values())
-            if column.n:
-                half = length["n"] // 2
-                shapes.append(Shape("poly", -half, NDIFF_BOTTOM - POLY_END, half, pad_y, net, "gate", runs))
-            if column.p:
-                half = length["p"] // 2
-                shapes.append(Shape("poly", -half, pad_y, half, PDIFF_TOP + POLY_END, net, "gate", runs))
+            for row in ("n", "p"):
+                finger = column.finger(row)
+                if finger is None:
+                    continue
+                half = finger.length // 2
+                run = element.runs[row]
+                y0, y1 = diff_band(row, finger.width)
+                if row == "n":
+                    gate = (y0 - POLY_END, y1)
+                    field = (y1, pad_y)
+                else:
+                    gate = (y0, y1 + POLY_END)
+                    field = (pad_y, y0)
+                shapes.append(Shape("poly", -half, gate[0], half, gate[1], net, "gate", frozenset({run})))
+                shapes.append(Shape("poly", -half, field[0], half, field[1], net, "field", frozenset({run})))
+                shapes.append(Shape("diff", -half, y0, half, y1, None, f"{row}diff", frozenset({run})))
+                # a wider finger keeps its full width poly.7 past its gate before the strip steps down
+                sides = beside.get((index, row), {})
+                if sides.get("left", finger.width) < finger.width:
+                    shapes.append(Shape("diff", -half - STEP_EXTENSION, y0, -half, y1, None, f"{row}diff",
+                                        frozenset({run})))
+                if sides.get("right", finger.width) < finger.width:
+                    shapes.append(Shape("diff", half, y0, half + STEP_EXTENSION, y1, None, f"{row}diff",
+                                        frozenset({run})))
+
             shapes.append(Shape("poly", -POLY_PAD_X, pad_y - POLY_PAD_Y, POLY_PAD_X, pad_y + POLY_PAD_Y,
                                 net, "pad"))
             shapes.append(Shape("licon", -LICON // 2, pad_y - LICON // 2, LICON // 2, pad_y + LICON // 2,
                                 net, "poly"))
-            shapes.append(Shape("li1", -LI_PAD_X, pad_y - HALF_LI, LI_PAD_X, pad_y + HALF_LI, net, "pad",
-                                band=li_band(net)))
-            if routes[net].route.pin == index:
-                low, high = routes[net].route.bar
-                shapes.append(Shape("li1", -HALF_LI, low, HALF_LI, high, net, "pin", band=li_band(net)))
+            shapes.extend(gate_li1(index, routes[net], reach, level, taken, li_band(net)))
+
+        for name, choice, bar, access in choices.get(index, ()):
+            shapes.extend(pin_shapes(routes[name], choice, index, bar, access, li_band(name)))
 
         # trunks passing through, and jumper stacks at terminals
         for name, found in routes.items():
@@ -270,7 +305,7 @@ def element_shapes(elements, routes, geometry, lengths):
             if found.route.jumper:
                 shapes.append(Shape("met1", -HALF_LI, y0, HALF_LI, y1, name, "trunk", band=met_band(name)))
                 if index in found.elements:
-                    shapes.extend(via_shapes(name, run_y(found), run_band(found)))
+                    shapes.extend(via_shapes(name, run_y(found), run_band(found), low == high))
             else:
                 shapes.append(Shape("li1", -HALF_LI, y0, HALF_LI, y1, name, "trunk", band=li_band(name)))
         result.append(shapes)
@@ -297,9 +332,22 @@ class Layout:
     drawing: Drawing
     width: int
     pins: dict  # net -> list of li1 Rects
-    solves: dict  # model -> summed solver counts over every placement tried
-    tried: int  # placements tried
-    chosen: int  # the one drawn, counted from 0
+    solves: dict  # model -> summed solver counts over every round
+    rounds: int  # placements proposed, the drawn one last
+    nogoods: int  # routing nogoods added to placement
+    placement: object = None  # the drawn row (grapl.place.Placement)
+
+
+def check_devices(cell, sch):
+    lvt = sorted(device.name for device in sch.devices if device.flavour == "nfet_01v8_lvt")
+    if lvt:
+        raise CellError(f"{cell}: {', '.join(lvt)} are nfet_01v8_lvt, and lvt rows are not drawn yet "
+                        "(lvtn must keep LVTN_SIDE from both edges and start at LVTN_BOTTOM)")
+    for device in sch.devices:
+        width = nm(device.w / device.nf)
+        limit = width_limit(device.kind, width)
+        if limit:
+            raise CellError(f"{cell}: {device.name}: a finger {width / 1000} um wide is {limit}")
 
 
 def generate(path, budgets, spacings=compact.SPACINGS):
@@ -307,91 +355,47 @@ def generate(path, budgets, spacings=compact.SPACINGS):
 
     sch = schematic.read(path)
     cell = sch.name
-    lvt = sorted(device.name for device in sch.devices if device.flavour == "nfet_01v8_lvt")
-    if lvt:
-        raise CellError(f"{cell}: {', '.join(lvt)} are nfet_01v8_lvt, and lvt rows are not drawn yet "
-                        "(lvtn must keep LVTN_SIDE from both edges and start at LVTN_BOTTOM)")
-    geometry = row_widths(cell, sch)
-    allowed = gate_tracks(geometry.n_width, geometry.p_width)
+    check_devices(cell, sch)
     ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
     for port in sch.ports:
         if port not in sch.nets() and port not in WELLS:
             raise CellError(f"{cell}: port {port} reaches no device")
 
-    by_name = {device.name: device for device in sch.devices}
-
-    # Placement cannot see the channel, so the best few orders are each routed and
-    # compacted, and the narrowest cell is kept (the first on a tie). An order whose
-    # routing both solvers prove infeasible is passed over.
-    excluded = []
     counts = {}
-    best = None
-    for attempt in range(PLACEMENT_TRIES):
-        try:
-            placement, placed = place.place(sch, budgets["place"], excluded)
-        except Infeasible:
-            break
-        tally(counts, "place", placed)
-        excluded.append([column.name for column in placement.order])
-        elements = elements_of(placement)
-        nets = nets_of(cell, elements, ports)
-        route_model, decode_routes = route.model(cell, nets, allowed)
-        try:
-            routed_solution = solve(route_model, budgets["route"])
-        except Infeasible as proof:
-            tally(counts, "route", None, proof.counts)
-            continue
-        tally(counts, "route", routed_solution)
-        chosen = decode_routes(routed_solution)
-        routes = {net.name: Routed(chosen[net.name], net) for net in nets}
-        shapes = element_shapes(elements, routes, geometry, gate_lengths(elements, by_name))
-        on_grid = [found.route.pin_columns for _, found in sorted(routes.items()) if found.route.pin_columns]
-        compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings)
-        compacted = solve(compact_model, budgets["compact"])
-        tally(counts, "compact", compacted)
-        xs, sites = decode_x(compacted)
-        if best is None or sites < best[0]:
-            best = (sites, attempt, elements, shapes, xs, routes)
-    if best is None:
-        raise CellError(f"{cell}: route: none of the best {len(excluded)} placements routes "
-                        "in the channel (z3 and cp-sat agree)")
-    sites, chosen_attempt, elements, shapes, xs, routes = best
+    answer = joint.place_and_route(sch, ports, budgets, counts)
+    elements = answer.elements
+    routes = {net.name: Routed(answer.routes[net.name], net) for net in answer.nets}
+    choices = pin_choices(routes, fixed_places(elements))
+    shapes = element_shapes(elements, routes, choices)
+    on_grid = pin_grid(choices)
+    # The width is proved with every choice open; then, with the choices of that answer held,
+    # the columns are packed left, which is a far easier proof than both at once.
+    widest, decode_width = compact.model(cell, shapes, on_grid, spacings=spacings, packed=False)
+    narrowest = solve(widest, budgets["compact"], confirm=True)
+    joint.tally(counts, "compact", narrowest)
+    compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings,
+                                            fixed=decode_width.choices(narrowest))
+    compacted = solve(compact_model, budgets["compact"], confirm=True)
+    joint.tally(counts, "compact", compacted)
+    xs, sites = decode_x(compacted)
+    if sites != narrowest.cost:
+        raise CellError(f"{cell}: compact: packing gives {sites} sites, the width model {narrowest.cost}")
+    variants = decode_x.variants(compacted)
+    shapes = [[shape for shape in element if chosen(shape, variants)] for element in shapes]
 
-    drawing = draw(cell, elements, shapes, xs, sites * SITE, routes, geometry, sch)
+    drawing = draw(cell, elements, shapes, xs, sites * SITE, routes, variants, choices)
     pins = {}
     for name in ports:
         pins[name] = [box for box in drawing.on("li1") if box.net == name]
-    return Layout(cell, drawing, sites * SITE, pins, counts, len(excluded), chosen_attempt)
+    return Layout(cell, drawing, sites * SITE, pins, counts, len(answer.nogoods) + 1, len(answer.nogoods),
+                  answer.placement)
 
 
-def gate_lengths(elements, by_name):
-    """Gate length of each column's n and p finger."""
-    lengths = {}
-    for element in elements:
-        if element.kind == "gate":
-            column = element.column
-            lengths[column.name] = {row: nm(by_name[getattr(column, row).device].l)
-                                     for row in ("n", "p") if getattr(column, row) is not None}
-    return lengths
+def chosen(shape, variants):
+    return shape.variant is None or variants[shape.variant[0]] == shape.variant[1]
 
 
-def tally(counts, model, solution, proof=None):
-    """Add one solve's counts to the cell's totals; with no solution, the counts of an infeasibility proof."""
-    total = counts.setdefault(model, {"solves": 0, "infeasible": 0, "z3_calls": 0, "z3_rlimit": 0,
-                                      "cpsat_conflicts": 0, "cpsat_branches": 0})
-    if solution is None:
-        total["infeasible"] += 1
-        for key, value in (proof or {}).items():
-            total[key] += value
-        return
-    total["solves"] += 1
-    total["z3_calls"] += solution.z3_calls
-    total["z3_rlimit"] += solution.z3_rlimit
-    total["cpsat_conflicts"] += solution.cpsat_conflicts
-    total["cpsat_branches"] += solution.cpsat_branches
-
-
-def draw(cell, elements, shapes, xs, width, routes, geometry, sch):
+def draw(cell, elements, shapes, xs, width, routes, variants, choices):
     d = Drawing(cell)
     um = 1000
 
@@ -412,24 +416,29 @@ def draw(cell, elements, shapes, xs, width, routes, geometry, sch):
     d.label("nwell", "VPB", RAIL_OFFSET / um, HEIGHT / um)
     d.label("pwell", "VNB", RAIL_OFFSET / um, 0)
 
-    # diffusion runs
-    runs = {}
-    for index, element in enumerate(elements):
-        for row, strip in element.strips.items():
-            if strip.start:
-                runs.setdefault(strip.run, [row, None, None])[1] = xs[index]
-            if strip.end:
-                runs.setdefault(strip.run, [row, None, None])[2] = xs[index]
-    for run, (row, left, right) in sorted(runs.items()):
-        if left is None or right is None:
+    # diffusion: the shapes compaction saw, and the strips between them at the narrower width
+    for run, entry in sorted(run_gates(elements).items()):
+        row, gates = entry["row"], entry["gates"]
+        if entry["start"] is None or entry["end"] is None or not gates:
             raise CellError(f"{cell}: diffusion run {run} is open")
-        y0, y1 = geometry.diff_y(row)
-        d.rect("diff", (left - DIFF_END) / um, y0 / um, (right + DIFF_END) / um, y1 / um)
+        ends = [entry["start"], *gates, entry["end"]]
+        for left, right in zip(ends, ends[1:]):
+            widths = [elements[index].column.finger(row).width for index in (left, right)
+                      if elements[index].kind == "gate"]
+            y0, y1 = diff_band(row, min(widths))
+            # columns that compaction put on one x leave no strip between them
+            if xs[right] > xs[left]:
+                d.rect("diff", xs[left] / um, y0 / um, xs[right] / um, y1 / um)
+    for index, element_shapes_ in enumerate(shapes):
+        for shape in element_shapes_:
+            if shape.layer == "diff":
+                d.rect("diff", (xs[index] + shape.x0) / um, shape.y0 / um, (xs[index] + shape.x1) / um,
+                       shape.y1 / um)
 
     # column shapes
     for index, element_shapes_ in enumerate(shapes):
         for shape in element_shapes_:
-            if shape.layer == "diff" or shape.kind == "trunk":
+            if shape.layer == "diff" or shape.kind in ("trunk", "access"):
                 continue
             d.rect(shape.layer, (xs[index] + shape.x0) / um, shape.y0 / um, (xs[index] + shape.x1) / um,
                    shape.y1 / um, shape.net)
@@ -457,14 +466,14 @@ def draw(cell, elements, shapes, xs, width, routes, geometry, sch):
         raise CellError(f"{cell}: {error}") from None
     d.rect("npc", 0, npc_bottom / um, width / um, npc_top / um)
 
-    # pin labels, on the column that compaction put on the grid
-    for name, found in sorted(routes.items()):
-        columns = [index for index in found.route.pin_columns if (xs[index] - RAIL_OFFSET) % SITE == 0]
-        if not found.route.pin_columns:
-            continue
-        if not columns:
-            raise CellError(f"{cell}: pin {name} is on no grid column")
-        x = xs[columns[0]]
-        y = TRACKS[found.route.track]
-        d.label("li1", name, x / um, y / um)
+    # pin labels, on the grid point the router reaches
+    for index, found in sorted(choices.items()):
+        for name, choice, _, access in found:
+            for wide, tolerance in ((0, 0), (1, PIN_TOLERANCE)):
+                if not variants[f"{choice}.{wide}"]:
+                    continue
+                grid_x = RAIL_OFFSET + round((xs[index] - RAIL_OFFSET) / SITE) * SITE
+                if abs(grid_x - xs[index]) > tolerance:
+                    raise CellError(f"{cell}: pin {name} is on no grid column")
+                d.label("li1", name, grid_x / um, access / um)
     return d

@@ -9,7 +9,7 @@ sites first, then the smallest sum of x, so every column packs as far left as th
 import math
 from dataclasses import dataclass
 
-from grapl.model import Model
+from grapl.model import Model, Not
 from grapl.rules import rule
 from grapl.shapes import GRID
 from grapl.template import RAIL_OFFSET, SITE
@@ -26,6 +26,7 @@ class Shape:
     kind: str = ""
     runs: frozenset = frozenset()  # diffusion runs the shape belongs to or crosses
     band: tuple | None = None  # y range of its net's trunk, where the trunk joins it to its neighbours
+    variant: tuple | None = None  # (choice, 0 or 1): drawn only where compaction picks that value
 
 
 @dataclass(frozen=True)
@@ -33,7 +34,8 @@ class Spacing:
     rule: str
     first: tuple  # (layer, kind or None)
     second: tuple
-    joined: str | None  # "runs": exempt when the runs meet, "band": same net compared outside its trunk
+    joined: str | None  # "runs": exempt when the runs meet, "band": same net compared outside its trunk,
+    # "step": exempt when the runs meet and the diffusion reaches no higher (or lower) than the gate's own
 
 
 SPACINGS = [
@@ -42,6 +44,10 @@ SPACINGS = [
     Spacing("licon.11", ("licon", "diff"), ("poly", "gate"), None),
     Spacing("difftap.3", ("diff", None), ("diff", None), "runs"),
     Spacing("poly.4", ("poly", "gate"), ("diff", None), "runs"),
+    Spacing("poly.4", ("poly", "field"), ("diff", None), "step"),
+    Spacing("poly.4", ("poly", "pad"), ("diff", None), None),
+    Spacing("licon.14", ("licon", "poly"), ("diff", None), None),
+    Spacing("licon.9+psdm.5a", ("licon", "poly"), ("diff", "pdiff"), None),
     Spacing("li.3", ("li1", None), ("li1", None), "band"),
     Spacing("ct.2", ("mcon", None), ("mcon", None), None),
     Spacing("m1.2", ("met1", None), ("met1", None), "band"),
@@ -64,6 +70,16 @@ class Constraint:
     left: int
     right: int
     distance: int  # nm: x[right] - x[left] >= distance
+    conditions: tuple = ()  # variants under which it holds
+
+
+@dataclass(frozen=True)
+class Grid:
+    """One way to put a pin on the router's grid: element index's x within tolerance of a grid
+    line, under a variant (or always)."""
+    index: int
+    tolerance: int = 0
+    variant: tuple | None = None
 
 
 def units(length):
@@ -97,8 +113,12 @@ def gap(first, second, spacing):
 
 def pair_distance(left, right, spacing):
     """Least x[right element] - x[left element] for one shape pair under one rule, or None."""
-    value = round(rule(spacing.rule) * 1000)
+    # a name joined by + is the sum of its rules, as Magic's deck writes them
+    value = sum(round(rule(part) * 1000) for part in spacing.rule.split("+"))
     if spacing.joined == "runs" and left.runs & right.runs:
+        return None
+    if spacing.joined == "step" and left.runs & right.runs \
+            and min(left.y1, right.y1) <= max(left.y0, right.y0):
         return None
     if spacing.joined == "band" and left.net is not None and left.net == right.net \
             and left.band is not None and left.band == right.band:
@@ -130,23 +150,42 @@ def constraints(elements, spacings=SPACINGS):
                             distance = pair_distance(left, right, spacing)
                             if distance is None:
                                 continue
-                            key = (spacing.rule, i, j)
+                            conditions = tuple(sorted(v for v in (left.variant, right.variant) if v))
+                            key = (spacing.rule, i, j, conditions)
                             if key not in found or found[key].distance < distance:
-                                found[key] = Constraint(spacing.rule, i, j, distance)
+                                found[key] = Constraint(spacing.rule, i, j, distance, conditions)
                     if spacing.first == spacing.second:
                         break
-    return sorted(found.values(), key=lambda c: (c.left, c.right, c.rule))
+    return sorted(found.values(), key=lambda c: (c.left, c.right, c.rule, c.conditions))
 
 
-def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS):
-    """Build the compaction model; decode(solution) gives (x of each element in nm, sites).
+def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS, packed=True, fixed=None):
+    """Build the compaction model; decode(solution) gives (x of each element in nm, sites),
+    decode.variants(solution) the value picked for every variant, and decode.choices(solution)
+    every choice (variants and grid picks) by name.
 
-    on_grid holds, for each pin, the columns that can carry it; one of them lands on the grid.
+    on_grid holds, for each pin, its Grid choices (an element index alone stands for Grid(index));
+    exactly one of them lands on the grid. With packed, the objective is the width in sites and
+    then the sum of x, else the width alone. fixed holds choices, by name, to hold as given.
     """
     m = Model(cell, "compact")
     limit = max_sites * SITE // GRID
     xs = [m.int(f"x{index}", 0, limit) for index in range(len(elements))]
     sites = m.int("sites", 1, max_sites)
+
+    choices = {}
+    for shapes in elements:
+        for shape in shapes:
+            if shape.variant and shape.variant[0] not in choices:
+                choices[shape.variant[0]] = m.bool(f"variant_{shape.variant[0]}")
+    for group in on_grid:
+        for candidate in group:
+            if isinstance(candidate, Grid) and candidate.variant and candidate.variant[0] not in choices:
+                choices[candidate.variant[0]] = m.bool(f"variant_{candidate.variant[0]}")
+
+    def holds(variant):
+        literal = choices[variant[0]]
+        return literal if variant[1] else Not(literal)
 
     # neighbours keep their order even with no shape between them
     for index in range(len(elements) - 1):
@@ -154,7 +193,7 @@ def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS):
 
     for constraint in constraints(elements, spacings):
         m.linear([(1, xs[constraint.right]), (-1, xs[constraint.left])], ">=",
-                 units(constraint.distance))
+                 units(constraint.distance), only_if=[holds(v) for v in constraint.conditions])
 
     # half a spacing from both cell edges
     for index, shapes in enumerate(elements):
@@ -162,21 +201,53 @@ def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS):
             if shape.layer not in EDGE:
                 continue
             margin = round(rule(EDGE[shape.layer]) * 1000) // 2
-            m.linear([(1, xs[index])], ">=", units(margin - shape.x0))
-            m.linear([(SITE // GRID, sites), (-1, xs[index])], ">=", units(shape.x1 + margin))
+            condition = [holds(shape.variant)] if shape.variant else []
+            m.linear([(1, xs[index])], ">=", units(margin - shape.x0), only_if=condition)
+            m.linear([(SITE // GRID, sites), (-1, xs[index])], ">=", units(shape.x1 + margin),
+                     only_if=condition)
 
     # one column of each pin on the router's li1 grid
-    for group, columns in enumerate(on_grid):
-        chosen = [m.bool(f"pin{group}.{index}") for index in columns]
+    wanted = {}
+    picks = list(choices.values())
+    for group, candidates in enumerate(on_grid):
+        candidates = [c if isinstance(c, Grid) else Grid(c) for c in candidates]
+        chosen = [m.bool(f"pin{group}.{number}") for number in range(len(candidates))]
+        picks.extend(chosen)
         m.exactly_one(chosen)
-        for literal, index in zip(chosen, columns):
-            step = m.int(f"grid{group}.{index}", 0, max_sites)
-            m.linear([(1, xs[index]), (-(SITE // GRID), step)], "==", RAIL_OFFSET // GRID, only_if=[literal])
+        for number, (literal, candidate) in enumerate(zip(chosen, candidates)):
+            if candidate.variant:
+                m.clause([Not(literal), holds(candidate.variant)])
+                if candidate.variant[1]:
+                    wanted.setdefault(candidate.variant[0], []).append(literal)
+            step = m.int(f"grid{group}.{number}", 0, max_sites)
+            terms = [(1, xs[candidate.index]), (-(SITE // GRID), step)]
+            slack = candidate.tolerance // GRID
+            m.linear(terms, ">=", RAIL_OFFSET // GRID - slack, only_if=[literal])
+            m.linear(terms, "<=", RAIL_OFFSET // GRID + slack, only_if=[literal])
 
-    weight = len(elements) * limit + 1
-    m.minimize([(weight, sites)] + [(1, x) for x in xs])
+    # a variant that only a pin asks for is taken only where that pin is
+    for key in sorted(wanted):
+        m.clause([Not(choices[key])] + wanted[key])
+
+    for literal in picks:
+        if fixed is not None and literal.name in fixed:
+            m.linear([(1, literal)], "==", fixed[literal.name])
+
+    if packed:
+        weight = len(elements) * limit + 1
+        m.minimize([(weight, sites)] + [(1, x) for x in xs])
+    else:
+        m.minimize([(1, sites)])
 
     def decode(solution):
         return [solution[x] * GRID for x in xs], solution[sites]
 
+    def variants(solution):
+        return {key: solution[literal] for key, literal in choices.items()}
+
+    def chosen(solution):
+        return {literal.name: solution[literal] for literal in picks}
+
+    decode.variants = variants
+    decode.choices = chosen
     return m, decode

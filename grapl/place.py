@@ -4,18 +4,21 @@ Each column is a vertical poly line over a p finger, an n finger or both. The or
 Hamiltonian circuit through the columns and one extra node for the row ends, with a
 successor literal per ordered pair and a flip literal per finger. The cost counts the
 breaks in diffusion first, and among equal break counts the largest number of nets that
-cross any cut between neighbouring columns, which bounds the li1 tracks routing needs.
+cross any cut between neighbouring columns, which bounds the tracks routing needs. Windows
+of columns that routing has proved it cannot serve come back as nogoods (grapl.joint).
 """
 
 from dataclasses import dataclass
 
 from grapl.model import Model, Not
+from grapl.shapes import nm
 from grapl.solve import Budget, SolveError, solve
 
-# Set from gr_fa_1 (14 columns, cost 22), run on 2026-12-19 as solve(model(...), budget,
-# seed) with a budget far above need. Seed 1, the one place() uses, took 11 z3 calls,
-# 12,178,823 rlimit and 9,527 CP-SAT conflicts (test_full_adder_within_budget prints
-# them). Seeds 2 to 5 took at most 21,115,648 rlimit and 12,077 conflicts.
+# Set from the sized gr_fa_1 (14 columns, cost 22) as solve(model(...), budget, seed) with a
+# budget far above need. Seed 1, the one place() uses, took 10 z3 calls, 18,713,637 rlimit
+# and 8,726 CP-SAT conflicts rising from the lowest bound (test_full_adder_within_budget
+# prints them), and 2 z3 calls and 11,099,085 rlimit confirming CP-SAT's optimum, as the
+# generator does. Seeds 2 to 5 took at most 20,208,673 rlimit and 9,483 conflicts.
 DEFAULT_BUDGET = Budget(z3_rlimit=60_000_000, cpsat_conflicts=60_000)
 
 ROWS = ("p", "n")
@@ -31,6 +34,8 @@ class Finger:
     left: str
     right: str
     index: int = 0
+    width: int = 0  # nm, of this finger alone
+    length: int = 0
 
 
 @dataclass(frozen=True)
@@ -50,6 +55,32 @@ class Column:
         return found
 
 
+# a nogood's flip where either value is refused
+ANY = "any"
+
+
+@dataclass(frozen=True)
+class Nogood:
+    """A run of neighbouring columns, with their flips, that no routing can serve.
+
+    window holds (column name, p flip, n flip) from left to right, a flip being None where the
+    column has no finger in that row and ANY where either value is refused. The proof holds
+    wherever the window stands with every net of enters_left touching a column to its left and
+    every net of enters_right one to its right. Which nets reach columns outside the window at
+    all follows from its columns alone, so it needs no condition.
+    """
+    window: tuple
+    enters_left: frozenset = frozenset()
+    enters_right: frozenset = frozenset()
+
+    def mirrored(self):
+        def turned(flip):
+            return flip if flip in (None, ANY) else 1 - flip
+
+        window = tuple((name, turned(p), turned(n)) for name, p, n in reversed(self.window))
+        return Nogood(window, self.enters_right, self.enters_left)
+
+
 @dataclass
 class Placement:
     order: list
@@ -60,7 +91,8 @@ class Placement:
     max_cut: int = 0
 
 
-def columns(schematic):
+def columns(schematic, pairable=None):
+    """Gate columns of a schematic; pairable(p, n) may refuse a p and an n finger one column."""
     fingers = {"p": [], "n": []}
     for device in schematic.devices:
         for index in range(device.nf):
@@ -69,7 +101,8 @@ def columns(schematic):
                 left, right = device.source, device.drain
             else:
                 left, right = device.drain, device.source
-            fingers[device.kind].append(Finger(device.name, device.gate, left, right, index))
+            fingers[device.kind].append(Finger(device.name, device.gate, left, right, index,
+                                               nm(device.w / device.nf), nm(device.l)))
 
     fingered = {device.name for device in schematic.devices if device.nf > 1}
 
@@ -80,7 +113,8 @@ def columns(schematic):
     free = list(fingers["n"])
     result = []
     for p_finger in fingers["p"]:
-        partner = next((n_finger for n_finger in free if n_finger.gate == p_finger.gate), None)
+        partner = next((n_finger for n_finger in free if n_finger.gate == p_finger.gate
+                        and (pairable is None or pairable(p_finger, n_finger))), None)
         if partner is None:
             result.append(Column(label(p_finger), p_finger, None))
         else:
@@ -137,9 +171,8 @@ def weight_of(cells):
     return max(len(cells), len(cut_nets(cells))) + 1
 
 
-def model(cell: str, columns, excluded=()):
-    """Build the placement model; excluded holds orders (lists of column names) to leave out,
-    each together with its mirror image."""
+def model(cell: str, columns, nogoods=()):
+    """Build the placement model; nogoods holds the windows that routing has refused."""
     cells = list(columns)
     if not cells:
         raise ValueError(f"{cell}: place: no columns")
@@ -179,11 +212,10 @@ def model(cell: str, columns, excluded=()):
             for position in range(count - 1):
                 placement.clause([Not(arc), Not(at[index, position]), at[other, position + 1]])
 
-    # orders already tried
-    index_of = {column.name: index for index, column in enumerate(cells)}
-    for order in excluded:
-        for seen in (order, list(reversed(order))):
-            placement.clause([Not(at[index_of[name], position]) for position, name in enumerate(seen)])
+    # A row and its mirror image cost the same and route alike, so the first column is kept in
+    # the left half.
+    for position in range((count + 1) // 2, count):
+        placement.clause([Not(at[0, position])])
 
     # breaks between neighbours
     breaks = []
@@ -221,28 +253,43 @@ def model(cell: str, columns, excluded=()):
     for level in range(1, len(nets)):
         placement.clause([Not(levels[level]), levels[level - 1]])
     crossing = {position: [] for position in range(count - 1)}
+    # Both directions are held, so that a nogood may rely on a net touching no column outside
+    # its window as well as on one touching a column there.
+    left = {}
+    right = {}
     for net in nets:
         touching = [index for index, column in enumerate(cells) if net in column.nets()]
-        left = {}
-        right = {}
         for position in range(count - 1):
-            left[position] = placement.bool(f"left_{net}_{position}")
+            left[net, position] = placement.bool(f"left_{net}_{position}")
             for index in touching:
-                placement.clause([Not(at[index, position]), left[position]])
+                placement.clause([Not(at[index, position]), left[net, position]])
+            reasons = [at[index, position] for index in touching]
             if position > 0:
-                placement.clause([Not(left[position - 1]), left[position]])
+                placement.clause([Not(left[net, position - 1]), left[net, position]])
+                reasons.append(left[net, position - 1])
+            placement.clause([Not(left[net, position])] + reasons)
         for position in reversed(range(count - 1)):
-            right[position] = placement.bool(f"right_{net}_{position}")
+            right[net, position] = placement.bool(f"right_{net}_{position}")
             for index in touching:
-                placement.clause([Not(at[index, position + 1]), right[position]])
+                placement.clause([Not(at[index, position + 1]), right[net, position]])
+            reasons = [at[index, position + 1] for index in touching]
             if position < count - 2:
-                placement.clause([Not(right[position + 1]), right[position]])
+                placement.clause([Not(right[net, position + 1]), right[net, position]])
+                reasons.append(right[net, position + 1])
+            placement.clause([Not(right[net, position])] + reasons)
         for position in range(count - 1):
             cross = placement.bool(f"cross_{net}_{position}")
-            placement.clause([Not(left[position]), Not(right[position]), cross])
+            placement.clause([Not(left[net, position]), Not(right[net, position]), cross])
             crossing[position].append(cross)
     for position, crosses in crossing.items():
         placement.linear([(1, cross) for cross in crosses] + [(-1, level) for level in levels], "<=", 0)
+
+    # windows that routing has refused, in both orientations
+    index_of = {column.name: index for index, column in enumerate(cells)}
+    for nogood in nogoods:
+        for seen in (nogood, nogood.mirrored()):
+            for clause in _nogood_clauses(seen, index_of, successor, flip, at, left, right, count, cell):
+                placement.clause(clause)
 
     weight = weight_of(cells)
     placement.minimize([(weight, broken) for broken in breaks] + [(1, level) for level in levels])
@@ -268,7 +315,49 @@ def model(cell: str, columns, excluded=()):
     return placement, decode
 
 
-def place(schematic, budget=DEFAULT_BUDGET, excluded=()):
-    placement, decode = model(schematic.name, columns(schematic), excluded)
-    solution = solve(placement, budget)
+def _nogood_clauses(nogood, index_of, successor, flip, at, left, right, count, cell):
+    """Clauses that leave out every placement the nogood covers."""
+    try:
+        indices = [index_of[name] for name, _, _ in nogood.window]
+    except KeyError as error:
+        raise ValueError(f"{cell}: place: nogood names no column {error.args[0]}") from None
+    same = []
+    for tail, head in zip(indices, indices[1:]):
+        same.append(Not(successor[tail, head]))
+    for index, (_, p_flip, n_flip) in zip(indices, nogood.window):
+        for row, value in (("p", p_flip), ("n", n_flip)):
+            if ((row, index) in flip) != (value is not None):
+                raise ValueError(f"{cell}: place: nogood gives column {index} a wrong {row} flip")
+            if value not in (None, ANY):
+                same.append(Not(flip[row, index]) if value else flip[row, index])
+    if not (nogood.enters_left or nogood.enters_right):
+        return [same]
+
+    for net in sorted(nogood.enters_left | nogood.enters_right):
+        if count > 1 and (net, 0) not in left:
+            raise ValueError(f"{cell}: place: nogood net {net} reaches fewer than two columns")
+    size = len(indices)
+    found = []
+    for start in range(count - size + 1):
+        end = start + size - 1
+        clause = list(same) + [Not(at[indices[0], start])]
+        possible = True
+        for net in sorted(nogood.enters_left):
+            if start == 0:
+                possible = False
+                break
+            clause.append(Not(left[net, start - 1]))
+        for net in sorted(nogood.enters_right):
+            if end == count - 1:
+                possible = False
+                break
+            clause.append(Not(right[net, end]))
+        if possible:
+            found.append(clause)
+    return found
+
+
+def place(schematic, budget=DEFAULT_BUDGET, nogoods=(), pairable=None, floor=None, confirm=False):
+    placement, decode = model(schematic.name, columns(schematic, pairable), nogoods)
+    solution = solve(placement, budget, floor=floor, confirm=confirm)
     return decode(solution), solution

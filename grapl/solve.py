@@ -2,9 +2,10 @@
 
 z3 answers "is there a solution with objective <= k" for a rising k and returns the
 first sat bound, with the unsat answer one below it as the proof. CP-SAT minimises the
-same model directly. Both run on one thread with a fixed seed and a counted budget, so
-a rebuild draws the same layout, and every failure names the cell, the model and the
-solver.
+same model directly. Asked to confirm, CP-SAT answers first, and z3 checks only the bound
+below its optimum and the optimum itself. Both run on one thread with a fixed seed and a
+counted budget, so a rebuild draws the same layout, and every failure names the cell, the
+model and the solver.
 """
 
 from dataclasses import dataclass, field
@@ -16,6 +17,9 @@ from grapl.model import Model, Not, Var, literal_value
 
 # bounds tried one at a time before the step starts doubling
 UNIT_STEPS = 3
+
+# what CP-SAT claims of a model it proved has no solution
+INFEASIBLE = "infeasible"
 
 
 @dataclass
@@ -169,7 +173,7 @@ def _rlimit_count(solver, where):
     return statistics.get_key_value("rlimit count")
 
 
-def _solve_z3(model, budget, seed):
+def _solve_z3(model, budget, seed, floor=None, claim=None):
     where = _where(model, "z3")
     # z3 takes rlimit as a 32-bit count
     if budget.z3_rlimit >= 2**32:
@@ -180,7 +184,7 @@ def _solve_z3(model, budget, seed):
     solver.set("random_seed", seed)
     solver.set("threads", 1)
 
-    lowest = model.lower_bound()
+    lowest = model.lower_bound() if floor is None else max(model.lower_bound(), floor)
     highest = model.upper_bound()
     state = {"used": 0, "calls": 0, "trace": []}
 
@@ -209,9 +213,24 @@ def _solve_z3(model, budget, seed):
         state["trace"].append((limit, "sat" if values is not None else "unsat"))
         return values
 
-    # rise until sat, one step at a time and then galloping
+    # A claimed optimum c is confirmed by unsat at c - 1 (unless the floor or the bounds already
+    # prove it) and sat at c; any other answer carries on as a search of z3's own. A claim that
+    # the model is infeasible is confirmed by unsat at the last bound.
     last_unsat = None
     limit = lowest
+    if claim is INFEASIBLE:
+        limit = highest
+    elif claim is not None:
+        if lowest <= claim - 1 < highest:
+            values = check(claim - 1)
+            if values is not None:
+                highest = model.cost(values)
+                limit = lowest
+            else:
+                last_unsat = claim - 1
+                limit = claim
+        elif claim - 1 < lowest:
+            limit = lowest
     step = 1
     while True:
         values = check(limit)
@@ -320,9 +339,20 @@ def _solve_cpsat(model, budget, seed):
     return cost, values, conflicts, branches
 
 
-def solve(model: Model, budget: Budget, seed: int = 1) -> Solution:
+def solve(model: Model, budget: Budget, seed: int = 1, floor: int | None = None,
+          confirm: bool = False) -> Solution:
+    """The optimum of model, which both solvers must reach.
+
+    floor is a bound below which an earlier proof holds for this model too, and z3 starts there.
+    CP-SAT solves the whole model, so a wrong floor shows as a disagreement. With confirm, CP-SAT
+    solves first and z3 proves its optimum from both sides (unsat one below, sat at it) instead
+    of rising from the lowest bound.
+    """
+    if confirm:
+        return _confirmed(model, budget, seed, floor)
+    start = {} if floor is None else {"floor": floor}
     try:
-        cost, values, calls, used, trace = _solve_z3(model, budget, seed)
+        cost, values, calls, used, trace = _solve_z3(model, budget, seed, **start)
     except Infeasible as unsat:
         # CP-SAT must prove it too, so that a caller may trust the Infeasible
         try:
@@ -333,6 +363,28 @@ def solve(model: Model, budget: Budget, seed: int = 1) -> Solution:
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
                          f"z3 is unsat at every bound, cp-sat found a solution") from None
     cpsat_cost, _, conflicts, branches = _solve_cpsat(model, budget, seed)
+    if cost != cpsat_cost:
+        raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
+                         f"z3 cost {cost}, cp-sat cost {cpsat_cost}")
+    return Solution(cost, values, calls, used, conflicts, branches, trace)
+
+
+def _confirmed(model, budget, seed, floor):
+    try:
+        cpsat_cost, _, conflicts, branches = _solve_cpsat(model, budget, seed)
+    except Infeasible as proof:
+        try:
+            cost, _, _, _, _ = _solve_z3(model, budget, seed, floor=floor, claim=INFEASIBLE)
+        except Infeasible as unsat:
+            unsat.counts.update(proof.counts)
+            raise unsat from None
+        raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
+                         f"cp-sat is infeasible, z3 found cost {cost}") from None
+    try:
+        cost, values, calls, used, trace = _solve_z3(model, budget, seed, floor=floor, claim=cpsat_cost)
+    except Infeasible:
+        raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
+                         f"z3 is unsat at every bound, cp-sat found cost {cpsat_cost}") from None
     if cost != cpsat_cost:
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
                          f"z3 cost {cost}, cp-sat cost {cpsat_cost}")

@@ -50,8 +50,14 @@ LICON = nm(rule("licon.1"))
 LI_ENCLOSURE = nm(rule("li.5"))
 N_LICON_BOTTOM = RAIL_LI1 + nm(rule("li.3")) + LI_ENCLOSURE
 P_LICON_TOP = PDIFF_TOP - nm(rule("licon.5a"))
-N_STRAP = (N_LICON_BOTTOM - LI_ENCLOSURE, N_LICON_BOTTOM + LICON + LI_ENCLOSURE)
-P_STRAP = (P_LICON_TOP - LICON - LI_ENCLOSURE, P_LICON_TOP + LI_ENCLOSURE)
+# the router's li1 grid, where a pin must hold a whole mcon
+PIN_GRID_Y = [nm(0.17) + k * nm(0.34) for k in range(8)]
+MCON_HALF = nm(rule("ct.1_a")) // 2
+
+# Each strap runs on to hold the nearest grid row's mcon (0.51 um over the n row, 2.21 um over
+# the p row), so an output's pin has a grid point at its rail side as well.
+N_STRAP = (N_LICON_BOTTOM - LI_ENCLOSURE, max(N_LICON_BOTTOM + LICON + LI_ENCLOSURE, PIN_GRID_Y[1] + MCON_HALF))
+P_STRAP = (P_LICON_TOP - LICON - LI_ENCLOSURE, max(P_LICON_TOP + LI_ENCLOSURE, PIN_GRID_Y[6] + MCON_HALF))
 DIFF_END = LICON // 2 + nm(rule("licon.5c"))
 
 # channel tracks between the straps, at the li1 pitch
@@ -60,15 +66,8 @@ HALF_LI = LI_WIDTH // 2
 LI_SPACE = nm(rule("li.3"))
 TRACKS = [nm(0.93), nm(1.27), nm(1.61)]
 
-# met1 runs over the rows, clear of the rails by m1.2, with their mcon inside the strap
-ROW_MET1 = {
-    "n": RAIL_MET1 + nm(rule("m1.2")) + LICON // 2 + nm(rule("791_m1.4")),
-    "p": (P_STRAP[0] + P_STRAP[1]) // 2,
-}
-
-# the router's li1 grid, where a pin must hold a whole mcon
-PIN_GRID_Y = [nm(0.17) + k * nm(0.34) for k in range(8)]
-MCON_HALF = nm(rule("ct.1_a")) // 2
+# met1 runs over the rows, on the router's grid rows next to the rails, with their mcon on the strap
+ROW_MET1 = {"n": PIN_GRID_Y[1], "p": PIN_GRID_Y[6]}
 
 # gate contact: poly pad, licon and a li1 pad lying along the track
 POLY_PAD_X = LICON // 2 + nm(rule("licon.8"))
@@ -80,40 +79,74 @@ NPC_ENCLOSURE = nm(0.1)
 # band that covers it too merges with any kit neighbour over 0.37 um and keeps npc.1.
 NPC_EDGE = (nm(0.975), nm(1.345))
 
-N_WIDTH_MIN = nm(0.42)
-P_WIDTH_MIN = nm(0.42)
+# finger widths a row holds: difftap.2 below, the nsdm edge (nsd.5a) and the nwell edge
+# (diff/tap.8) above
+N_WIDTH_MIN = nm(rule("diff/tap.2"))
+P_WIDTH_MIN = nm(rule("diff/tap.2"))
+N_WIDTH_MAX = NSDM_TOP - nm(rule("nsd.5a")) - NDIFF_BOTTOM
+P_WIDTH_MAX = PDIFF_TOP - PDIFF_BOTTOM_MIN
+
+# A gate licon keeps licon.14 from diffusion and its poly pad keeps poly.4. From p diffusion
+# the licon keeps licon.9 to the psdm that encloses it by psd.5a, which is wider.
+N_CONTACT_CLEAR = max(LICON // 2 + nm(rule("licon.14")), POLY_PAD_Y + nm(rule("poly.4")))
+P_CONTACT_CLEAR = max(N_CONTACT_CLEAR, LICON // 2 + nm(rule("licon.9")) + nm(rule("psdm.5a")))
 
 
-def check_widths(n_width, p_width):
-    """Raise when a row width does not fit the template."""
-    if n_width < N_WIDTH_MIN or NDIFF_BOTTOM + n_width < N_LICON_BOTTOM + LICON + nm(rule("licon.5a")):
-        raise ValueError(f"n width {n_width / 1000} um does not fit the row template")
-    if p_width < P_WIDTH_MIN or PDIFF_TOP - p_width < PDIFF_BOTTOM_MIN:
-        raise ValueError(f"p width {p_width / 1000} um does not fit the row template")
-    if not gate_tracks(n_width, p_width):
-        raise ValueError("no channel track is far enough from both rows for a gate contact")
+def diff_band(row, width):
+    """The y extent of a finger of this width in its row."""
+    if row == "n":
+        return NDIFF_BOTTOM, NDIFF_BOTTOM + width
+    return PDIFF_TOP - width, PDIFF_TOP
 
 
-def gate_tracks(n_width, p_width):
-    """Tracks whose poly contact keeps licon.14 and poly.4 to both diffusion rows."""
-    n_top = NDIFF_BOTTOM + n_width
-    p_bottom = PDIFF_TOP - p_width
-    found = []
-    for index, y in enumerate(TRACKS):
-        licon_clear = nm(rule("licon.14"))
-        poly_clear = nm(rule("poly.4"))
-        if y - LICON // 2 - n_top < licon_clear or p_bottom - (y + LICON // 2) < licon_clear:
-            continue
-        if y - POLY_PAD_Y - n_top < poly_clear or p_bottom - (y + POLY_PAD_Y) < poly_clear:
-            continue
-        found.append(index)
-    return tuple(found)
+def width_limit(row, width):
+    """None when the row holds a finger this wide, else the limit it breaks."""
+    low, high = (N_WIDTH_MIN, N_WIDTH_MAX) if row == "n" else (P_WIDTH_MIN, P_WIDTH_MAX)
+    if width < low:
+        return f"under the {row} row's least width of {low / 1000} um (diff/tap.2)"
+    if width > high:
+        edge = "nsd.5a to the nsdm edge" if row == "n" else "diff/tap.8 to the nwell edge"
+        return f"over the {row} row's greatest width of {high / 1000} um ({edge})"
+    return None
+
+
+def contact_range(n_width=None, p_width=None):
+    """Lowest and highest y of a gate licon's centre in a column with these fingers.
+
+    A column without an n finger may reach down to the lowest track, one without a p finger
+    up to the highest. The range is empty (low > high) when the fingers leave no room.
+    """
+    low = TRACKS[0] if n_width is None else NDIFF_BOTTOM + n_width + N_CONTACT_CLEAR
+    high = TRACKS[-1] if p_width is None else PDIFF_TOP - p_width - P_CONTACT_CLEAR
+    return low, high
+
+
+def contact_y(reach, level):
+    """A gate licon's y for a route at y = level: the level's own, or the nearest the column allows."""
+    low, high = reach
+    return min(max(level, low), high)
+
+
+def gate_piece(reach, level):
+    """The y extent of a gate's li1: the pad at its licon and the bar on to the route's level."""
+    y = contact_y(reach, level)
+    return min(y, level) - HALF_LI, max(y, level) + HALF_LI
 
 
 def blocked(y0, y1):
     """Tracks that a vertical li1 piece from y0 to y1 fills or comes within li.3 of."""
     return {index for index, y in enumerate(TRACKS)
             if y - HALF_LI < y1 + LI_SPACE and y + HALF_LI > y0 - LI_SPACE}
+
+
+def zones(y0, y1):
+    """Rows whose strap place a vertical li1 piece from y0 to y1 fills or comes within li.3 of."""
+    found = set()
+    if y0 < N_STRAP[1] + LI_SPACE:
+        found.add("n")
+    if y1 > P_STRAP[0] - LI_SPACE:
+        found.add("p")
+    return found
 
 
 def grid_points(y0, y1):

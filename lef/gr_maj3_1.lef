@@ -5,7 +5,7 @@ MACRO gr_maj3_1
   CLASS CORE ;
   FOREIGN gr_maj3_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 2.720 ;
+  SIZE 5.060 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -13,9 +13,9 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.905 1.185 2.235 1.355 ;
-        RECT 1.985 1.105 2.155 1.615 ;
-        RECT 3.355 1.185 3.685 1.355 ;
+        RECT 1.950 0.425 2.280 1.015 ;
+        RECT 1.950 0.845 2.280 1.015 ;
+        RECT 4.050 0.845 4.380 1.015 ;
     END
   END A
   PIN B
@@ -23,10 +23,9 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.185 0.855 1.355 ;
-        RECT 0.605 1.105 0.775 1.615 ;
-        RECT 0.605 1.185 1.305 1.355 ;
-        RECT 1.055 1.185 1.385 1.355 ;
+        RECT 1.365 0.765 1.695 1.355 ;
+        RECT 1.365 1.185 1.695 1.355 ;
+        RECT 3.520 1.185 3.850 1.355 ;
     END
   END B
   PIN C
@@ -34,8 +33,8 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.825 1.185 3.155 1.355 ;
-        RECT 2.905 0.765 3.075 1.355 ;
+        RECT 2.905 0.425 3.075 1.015 ;
+        RECT 2.905 0.765 3.075 1.095 ;
     END
   END C
   PIN VGND
@@ -44,7 +43,7 @@ MACRO gr_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
     END
   END VGND
   PIN VNB
@@ -52,7 +51,7 @@ MACRO gr_maj3_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.520 1.305 ;
+        RECT 0.000 0.000 5.060 1.305 ;
     END
   END VNB
   PIN VPB
@@ -60,7 +59,7 @@ MACRO gr_maj3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.710 2.910 ;
+        RECT -0.190 1.305 5.250 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -69,7 +68,7 @@ MACRO gr_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.520 2.960 ;
+        RECT 0.000 2.480 5.060 2.960 ;
     END
   END VPWR
   PIN X
@@ -77,38 +76,39 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.745 0.255 4.915 1.015 ;
-        RECT 4.745 0.845 4.915 2.200 ;
+        RECT 0.130 0.255 0.460 2.295 ;
+        RECT 0.210 0.255 0.380 1.355 ;
+        RECT 0.210 1.185 0.380 2.295 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.520 0.085 ;
-        RECT 0.000 2.635 5.520 2.805 ;
-        RECT 0.195 0.255 0.365 0.585 ;
-        RECT 0.195 1.870 0.365 2.200 ;
-        RECT 0.870 -0.085 1.040 0.585 ;
-        RECT 0.870 1.870 1.040 2.805 ;
-        RECT 2.445 0.255 2.615 1.015 ;
-        RECT 2.445 0.845 2.615 2.200 ;
-        RECT 3.170 0.255 3.340 0.585 ;
-        RECT 3.170 1.870 3.340 2.200 ;
-        RECT 3.700 -0.085 3.870 0.585 ;
-        RECT 3.700 1.870 3.870 2.805 ;
-        RECT 3.885 0.845 4.215 1.015 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 0.000 2.635 5.060 2.805 ;
+        RECT 0.630 1.125 0.800 1.455 ;
+        RECT 0.630 1.205 0.800 1.695 ;
+        RECT 0.630 1.525 2.620 1.695 ;
+        RECT 0.895 -0.085 1.065 0.595 ;
+        RECT 0.895 1.870 1.065 2.805 ;
+        RECT 2.450 0.255 2.620 1.695 ;
+        RECT 2.450 1.525 2.620 2.295 ;
+        RECT 3.335 0.255 3.505 0.595 ;
+        RECT 3.335 1.525 3.505 2.295 ;
+        RECT 3.335 1.525 4.565 1.695 ;
+        RECT 3.865 -0.085 4.035 0.595 ;
+        RECT 3.865 1.870 4.035 2.805 ;
+        RECT 4.395 0.255 4.565 0.595 ;
+        RECT 4.395 1.525 4.565 2.295 ;
       LAYER met1 ;
-        RECT 0.095 0.380 0.465 0.610 ;
-        RECT 0.095 1.920 0.465 2.150 ;
-        RECT 0.195 0.425 3.340 0.565 ;
-        RECT 0.195 1.965 3.340 2.105 ;
-        RECT 1.885 1.155 2.255 1.385 ;
-        RECT 1.985 1.200 3.605 1.340 ;
-        RECT 2.345 0.815 2.715 1.045 ;
-        RECT 2.445 0.860 4.135 1.000 ;
-        RECT 3.070 0.380 3.440 0.610 ;
-        RECT 3.070 1.920 3.440 2.150 ;
-        RECT 3.335 1.155 3.705 1.385 ;
-        RECT 3.865 0.815 4.235 1.045 ;
+        RECT 1.385 1.155 1.675 1.385 ;
+        RECT 1.445 1.200 3.770 1.340 ;
+        RECT 1.970 0.815 2.260 1.045 ;
+        RECT 2.030 0.860 4.300 1.000 ;
+        RECT 3.275 0.395 3.565 0.625 ;
+        RECT 3.335 0.440 4.565 0.580 ;
+        RECT 3.540 1.155 3.830 1.385 ;
+        RECT 4.070 0.815 4.360 1.045 ;
+        RECT 4.335 0.395 4.625 0.625 ;
   END
 END gr_maj3_1
 

@@ -6,7 +6,7 @@ import pytest
 
 from grapl import cell, function, lef
 from grapl.build import BUDGETS
-from grapl.template import HEIGHT, MCON_HALF, PIN_GRID_Y, RAIL_OFFSET, SITE
+from grapl.template import HEIGHT, MCON_HALF, PIN_GRID_Y, RAIL_OFFSET, SITE, width_limit
 
 CASES = Path(__file__).parent / "cases" / "cells"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -22,14 +22,44 @@ def test_lvt_devices_are_refused():
         cell.generate(CASES / "inv_lvt.spice", BUDGETS)
 
 
-def test_two_p_widths_are_refused():
-    with pytest.raises(cell.CellError, match=r"one p width a cell, the schematic has \[0.42, 0.55\]"):
-        cell.generate(CASES / "nand2_mixed.spice", BUDGETS)
+def gates(layout, row):
+    """(x0, x1, diffusion height) of every poly rectangle over the row's diffusion, left to right."""
+    found = set()
+    for poly in layout.drawing.on("poly"):
+        for diff in layout.drawing.on("diff"):
+            if (diff.y0 > 1300) != (row == "p") or not (poly.x0 >= diff.x0 and poly.x1 <= diff.x1):
+                continue
+            if poly.y0 <= diff.y0 and poly.y1 >= diff.y1:
+                found.add((poly.x0, poly.x1, diff.y1 - diff.y0))
+    return sorted(found)
 
 
-def test_widths_past_the_channel_limit_are_refused():
-    with pytest.raises(cell.CellError, match="no channel track"):
-        cell.generate(CASES / "inv_wide.spice", BUDGETS)
+def test_a_strip_steps_between_two_widths():
+    # XP1 is 0.42 um wide and XP2 0.55 um, and the two share a strip in every placement
+    layout = cell.generate(CASES / "nand2_mixed.spice", BUDGETS)
+    found = gates(layout, "p")
+    assert sorted(height for _, _, height in found) == [420, 550]
+    # poly.7 past the wider gate, then poly.4 to the narrower one
+    first, second = found
+    assert second[0] - first[1] >= 250 + 75
+
+
+def test_fingers_are_columns_of_their_own():
+    layout = cell.generate(CASES / "inv_fingered.spice", BUDGETS)
+    assert [height for _, _, height in gates(layout, "n")] == [420, 420]
+    assert [height for _, _, height in gates(layout, "p")] == [550, 550]
+
+
+def test_both_rows_at_their_widest_still_build():
+    layout = cell.generate(CASES / "inv_wide.spice", BUDGETS)
+    assert [height for _, _, height in gates(layout, "n")] == [650]
+    assert [height for _, _, height in gates(layout, "p")] == [650]
+
+
+def test_a_finger_wider_than_its_row_is_refused():
+    with pytest.raises(cell.CellError, match=r"^inv_too_wide: XP1: a finger 0.7 um wide is over the p row's "
+                                             r"greatest width of 0.675 um \(diff/tap.8 to the nwell edge\)$"):
+        cell.generate(CASES / "inv_too_wide.spice", BUDGETS)
 
 
 def test_width_is_whole_sites(nand2):
@@ -84,8 +114,32 @@ def test_lef_refuses_a_port_the_function_does_not_name(nand2, tmp_path):
         lef.write(nand2, tmp_path / "bad.lef", ["A", "B", "Y", "Z"], function.load("nand2", CASES / "functions.toml"))
 
 
-@pytest.mark.parametrize("name", ["gr_xor2_1", "gr_maj3_1"])
+@pytest.mark.parametrize("name", ["gr_xor2_1", "gr_maj3_1", "gr_ha_1"])
+def test_every_pin_has_a_grid_point_the_router_reaches_on_met1(name):
+    layout = cell.generate(CELLS / f"{name}.spice", BUDGETS)
+    ours = [box for box in layout.drawing.on("met1") if (box.x0, box.x1) != (0, layout.width)]
+    # the router's pad, up to 0.29 um square, and m1.2 round it
+    reach = 145 + 140
+    for pin, boxes in layout.pins.items():
+        free = [(x, y) for x, y in pin_points(boxes)
+                if not any(box.x0 < x + reach and x - reach < box.x1 and box.y0 < y + reach and y - reach < box.y1
+                           for box in ours)]
+        assert free, pin
+
+
+@pytest.mark.parametrize("name", ["gr_xor2_1", "gr_maj3_1", "gr_ha_1", "gr_fa_1"])
 def test_library_cells_build(name):
     layout = cell.generate(CELLS / f"{name}.spice", BUDGETS)
     assert layout.width % SITE == 0
     assert layout.solves["place"]["solves"] >= 1
+
+
+@pytest.mark.parametrize("row, inside, outside, limit", [
+    ("n", 655, 660, "greatest width of 0.655 um (nsd.5a to the nsdm edge)"),
+    ("p", 675, 680, "greatest width of 0.675 um (diff/tap.8 to the nwell edge)"),
+    ("n", 420, 415, "least width of 0.42 um (diff/tap.2)"),
+    ("p", 420, 415, "least width of 0.42 um (diff/tap.2)"),
+])
+def test_finger_widths_just_inside_and_just_past_each_limit(row, inside, outside, limit):
+    assert width_limit(row, inside) is None
+    assert limit in width_limit(row, outside)

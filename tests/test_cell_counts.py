@@ -1,48 +1,41 @@
-# Summed solver counts against separate solves, and the narrowest placement kept in either order.
+# Summed solver counts against separate solves, and a refused row that comes back as a nogood.
 
 from pathlib import Path
 
 import pytest
 
-from grapl import cell, compact, place, route, schematic
+from grapl import cell, compact, joint, place, route, schematic
 from grapl.build import BUDGETS
-from grapl.solve import Infeasible, solve
+from grapl.row import Nets, elements_of, fixed_places, nets_of
+from grapl.solve import solve
 
 CELLS = Path(__file__).parent.parent / "cells"
 KEYS = ("z3_calls", "z3_rlimit", "cpsat_conflicts", "cpsat_branches")
 
 
+def ports_of(sch):
+    return [port for port in sch.ports if port not in cell.RAILS.values() and port not in cell.WELLS]
+
+
 def separate_solves(path):
-    """Each model of the cell solved on its own, in the generator's order, with its counts listed."""
+    """Each model of a cell that routes at its first placement, solved on its own in the generator's order."""
     sch = schematic.read(path)
-    geometry = cell.row_widths(sch.name, sch)
-    allowed = cell.gate_tracks(geometry.n_width, geometry.p_width)
-    ports = [port for port in sch.ports if port not in cell.RAILS.values() and port not in cell.WELLS]
-    by_name = {device.name: device for device in sch.devices}
-    found = {"place": [], "route": [], "compact": []}
-    proofs = []
-    excluded = []
-    for _ in range(cell.PLACEMENT_TRIES):
-        placement, placed = place.place(sch, BUDGETS["place"], excluded)
-        found["place"].append({key: getattr(placed, key) for key in KEYS})
-        excluded.append([column.name for column in placement.order])
-        elements = cell.elements_of(placement)
-        nets = cell.nets_of(sch.name, elements, ports)
-        route_model, decode_routes = route.model(sch.name, nets, allowed)
-        try:
-            routed = solve(route_model, BUDGETS["route"])
-        except Infeasible as proof:
-            proofs.append(dict(proof.counts))
-            continue
-        found["route"].append({key: getattr(routed, key) for key in KEYS})
-        chosen = decode_routes(routed)
-        routes = {net.name: cell.Routed(chosen[net.name], net) for net in nets}
-        shapes = cell.element_shapes(elements, routes, geometry, cell.gate_lengths(elements, by_name))
-        on_grid = [r.route.pin_columns for _, r in sorted(routes.items()) if r.route.pin_columns]
-        compact_model, _ = compact.model(sch.name, shapes, on_grid)
-        compacted = solve(compact_model, BUDGETS["compact"])
-        found["compact"].append({key: getattr(compacted, key) for key in KEYS})
-    return found, proofs
+    placement, placed = place.place(sch, BUDGETS["place"], pairable=joint.pairable, confirm=True)
+    info = Nets.of(place.columns(sch, joint.pairable), ports_of(sch))
+    elements = elements_of(placement)
+    nets = nets_of(sch.name, elements, info)
+    route_model, decode = route.model(sch.name, nets, fixed_places(elements))
+    routed = solve(route_model, BUDGETS["route"], confirm=True)
+    chosen = decode(routed)
+    routes = {net.name: cell.Routed(chosen[net.name], net) for net in nets}
+    choices = cell.pin_choices(routes, fixed_places(elements))
+    shapes = cell.element_shapes(elements, routes, choices)
+    on_grid = cell.pin_grid(choices)
+    width_model, decode = compact.model(sch.name, shapes, on_grid, packed=False)
+    width = solve(width_model, BUDGETS["compact"], confirm=True)
+    packed_model, _ = compact.model(sch.name, shapes, on_grid, fixed=decode.choices(width))
+    packed = solve(packed_model, BUDGETS["compact"], confirm=True)
+    return {"place": [placed], "route": [routed], "compact": [width, packed]}, placement
 
 
 @pytest.fixture(scope="module")
@@ -50,49 +43,60 @@ def xor2():
     return cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS), separate_solves(CELLS / "gr_xor2_1.spice")
 
 
-def test_xor2_has_an_infeasible_routing(xor2):
-    _, (_, proofs) = xor2
-    assert proofs, "the case needs a placement whose routing is proved infeasible"
-    for proof in proofs:
-        assert proof["z3_calls"] > 1 and proof["z3_rlimit"] > 0
-
-
 @pytest.mark.parametrize("model", ["place", "route", "compact"])
-def test_counts_are_the_sum_of_separate_solves(xor2, model):
-    layout, (found, proofs) = xor2
-    expected = {key: sum(solved[key] for solved in found[model]) for key in KEYS}
-    if model == "route":
-        for proof in proofs:
-            for key, value in proof.items():
-                expected[key] += value
+def test_counts_are_those_of_separate_solves(xor2, model):
+    layout, (found, _) = xor2
+    assert layout.rounds == 1 and layout.nogoods == 0
     summed = layout.solves[model]
-    assert {key: summed[key] for key in KEYS} == expected
-    assert summed["solves"] == len(found[model])
-    assert summed["infeasible"] == (len(proofs) if model == "route" else 0)
+    assert {key: summed[key] for key in KEYS} == {key: sum(getattr(solved, key) for solved in found[model])
+                                                  for key in KEYS}
+    assert summed["solves"] == len(found[model]) and summed["infeasible"] == 0
 
 
-# compacted widths forced apart, so that the narrowest comes first in one run and second in the other
+# Without met1 over the rows, the first row of gr_xor2_1 cannot be routed; the generator must
+# refuse it with a nogood and draw a later one. Without any met1, no row routes at all.
 
-WIDE = 20
+def without(kind):
+    real = route.options
+
+    def options(net, fixed=frozenset()):
+        found = real(net, fixed)
+        if kind == "rows":
+            return [option for option in found if option.row is None]
+        return [option for option in found if not option.jumper]
+    return options
 
 
-@pytest.mark.parametrize("extra", [(3, 1, 4, 2), (1, 3, 4, 2)])
-def test_narrowest_placement_is_kept(monkeypatch, extra):
-    real_model = compact.model
-    widths = []
-
-    def model(*args, **kwargs):
-        built, decode = real_model(*args, **kwargs)
-
-        def forced(solution):
-            xs, sites = decode(solution)
-            assert sites < WIDE
-            widths.append(WIDE + extra[len(widths)])
-            return xs, widths[-1]
-        return built, forced
-
-    monkeypatch.setattr(cell.compact, "model", model)
+def test_a_refused_row_becomes_a_nogood(monkeypatch):
+    first, _ = place.place(schematic.read(CELLS / "gr_xor2_1.spice"), BUDGETS["place"],
+                           pairable=joint.pairable, confirm=True)
+    monkeypatch.setattr(route, "options", without("rows"))
     layout = cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS)
-    assert widths == [WIDE + value for value in extra]
-    assert layout.width == (WIDE + 1) * cell.SITE
-    assert layout.drawing.bbox("areaid_sc")[2] == layout.width
+    assert layout.rounds == 2 and layout.nogoods == 1
+    assert (layout.placement.order, layout.placement.p, layout.placement.n) != (first.order, first.p, first.n)
+    assert layout.placement.cost >= first.cost
+    assert layout.solves["place"]["solves"] == 2 and layout.solves["place"]["infeasible"] == 0
+    # the whole row's proof and at least the window's
+    assert layout.solves["route"]["infeasible"] >= 2 and layout.solves["route"]["solves"] >= 1
+    assert layout.solves["compact"]["solves"] == 2
+
+
+def test_a_cell_no_row_routes_fails_on_the_last_unsat_placement(monkeypatch):
+    monkeypatch.setattr(route, "options", without("met1"))
+    with pytest.raises(cell.CellError, match=r"^gr_xor2_1: no placement routes: gr_xor2_1: place: z3: unsat "
+                                             r"at the last bound \d+ with \d+ routing nogoods \(z3 and cp-sat agree\)$"):
+        cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS)
+
+
+@pytest.mark.parametrize("rounds", [1, 2])
+def test_the_rounds_are_a_count(monkeypatch, rounds):
+    # the row restricted as above routes at its second placement
+    monkeypatch.setattr(route, "options", without("rows"))
+    sch = schematic.read(CELLS / "gr_xor2_1.spice")
+    counts = {}
+    if rounds == 1:
+        with pytest.raises(cell.CellError, match="^gr_xor2_1: budget of 1 placement rounds spent with 1 routing nogoods$"):
+            joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)
+    else:
+        answer = joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)
+        assert len(answer.nogoods) == 1

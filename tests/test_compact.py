@@ -76,3 +76,70 @@ def test_pin_column_lands_on_the_li1_grid():
     model, decode = compact.model("test", elements, on_grid=[(1,)])
     xs, _ = decode(solve(model, BUDGET))
     assert (xs[1] - 230) % 460 == 0
+
+
+def test_a_joined_rule_name_takes_the_sum_of_its_rules():
+    rule = Spacing("licon.9+psdm.5a", ("licon", "poly"), ("diff", "pdiff"), None)
+    licon = Shape("licon", -85, 1000, 85, 1170, "g", "poly")
+    diff = Shape("diff", -75, 1000, 75, 1500, None, "pdiff")
+    assert compact.pair_distance(licon, diff, rule) == 85 + 75 + 110 + 125
+
+
+def test_a_wider_neighbour_in_the_run_keeps_poly4_from_a_gate_beyond_its_own_diffusion():
+    rule = Spacing("poly.4", ("poly", "field"), ("diff", None), "step")
+    field = Shape("poly", -75, 655, 75, 930, "g", "field", frozenset({"n1"}))
+    narrower = Shape("diff", -145, 235, 145, 655, None, "ndiff", frozenset({"n1"}))
+    wider = Shape("diff", -145, 235, 145, 785, None, "ndiff", frozenset({"n1"}))
+    other_run = Shape("diff", -145, 235, 145, 655, None, "ndiff", frozenset({"n2"}))
+    assert compact.pair_distance(field, narrower, rule) is None
+    assert compact.pair_distance(field, wider, rule) == 75 + 145 + 75
+    assert compact.pair_distance(field, other_run, rule) == 75 + 145 + 75
+
+
+def test_variants_hold_their_constraints_only_when_chosen():
+    # the second element's li1 is narrow (variant 1) or wide (variant 0); the narrow one packs closer
+    wide = Shape("li1", -165, 0, 165, 170, "b", "pad", variant=("pad1", 0))
+    narrow = Shape("li1", -85, 0, 85, 170, "b", "pad", variant=("pad1", 1))
+    elements = [[Shape("li1", -85, 0, 85, 170, "a", "strap")], [wide, narrow]]
+    found = compact.constraints(elements)
+    assert {(c.distance, c.conditions) for c in found} == {(420, (("pad1", 0),)), (340, (("pad1", 1),))}
+    model, decode = compact.model("test", elements)
+    solution = solve(model, BUDGET)
+    xs, _ = decode(solution)
+    assert decode.variants(solution) == {"pad1": 1}
+    assert xs[1] - xs[0] == 340
+
+
+@pytest.mark.parametrize("offset, tolerance, expected", [(80, 80, 310), (85, 80, 610), (0, 0, 230), (5, 0, 690)])
+def test_a_pin_lands_within_its_tolerance_of_the_grid(offset, tolerance, expected):
+    # the pin column cannot stand left of 230 + offset, and may stand off a grid line by its tolerance
+    elements = [[Shape("li1", -85, 0, 85, 500, "p", "strap")]]
+    model, decode = compact.model("test", elements, on_grid=[[compact.Grid(0, tolerance)]])
+    model.linear([(1, model.vars["x0"])], ">=", (230 + offset) // 5)
+    xs, _ = decode(solve(model, BUDGET))
+    assert xs[0] == expected
+
+
+def test_a_pin_variant_is_taken_only_where_its_pin_is():
+    shapes = [Shape("li1", -85, 0, 85, 500, "p", "pin", variant=("pin0", 0)),
+              Shape("li1", -165, 0, 165, 500, "p", "pin", variant=("pin0", 1))]
+    on_grid = [[compact.Grid(0, 0, ("pin0", 0)), compact.Grid(0, 80, ("pin0", 1))]]
+    model, decode = compact.model("test", [shapes], on_grid=on_grid)
+    solution = solve(model, BUDGET)
+    chosen = [value for name, value in solution.values.items() if name.startswith("pin0.")]
+    assert sum(chosen) == 1
+    assert decode.variants(solution)["pin0"] == solution["pin0.1"]
+
+
+def test_the_width_model_leaves_packing_to_a_second_model_with_its_choices_held():
+    wide = Shape("li1", -165, 0, 165, 170, "b", "pad", variant=("pad1", 0))
+    narrow = Shape("li1", -85, 0, 85, 170, "b", "pad", variant=("pad1", 1))
+    elements = [[Shape("li1", -85, 0, 85, 170, "a", "strap")], [wide, narrow]]
+    width_model, decode = compact.model("test", elements, packed=False)
+    width = solve(width_model, BUDGET)
+    assert width.cost == decode(width)[1] == 2
+    held = dict(decode.choices(width), variant_pad1=0)
+    packed_model, decode = compact.model("test", elements, fixed=held)
+    xs, sites = decode(solve(packed_model, BUDGET))
+    assert decode.variants(solve(packed_model, BUDGET)) == {"pad1": 0}
+    assert xs[1] - xs[0] == 420 and sites == 2

@@ -1,11 +1,12 @@
 """Placement model: columns, hand-worked rows, and gr_fa_1 within its counted budget."""
 
+import itertools
 from pathlib import Path
 
 import pytest
 
 from grapl import place as placing
-from grapl.place import (DEFAULT_BUDGET, Column, Finger, breaks_of, columns, cut_counts,
+from grapl.place import (ANY, DEFAULT_BUDGET, Column, Finger, Nogood, breaks_of, columns, cut_counts,
                          cut_nets, model, place)
 from grapl.schematic import Device, Schematic, read
 from grapl.solve import Budget, SolveError, solve
@@ -33,8 +34,9 @@ def nand2(second_drain="n1"):
 def test_columns_pair_by_gate():
     found = columns(nand2())
     assert [column.name for column in found] == ["XMP1/XMN1", "XMP2/XMN2"]
-    assert found[0].p == Finger("XMP1", "A", "VPWR", "Y")
-    assert found[0].n == Finger("XMN1", "A", "n1", "Y")
+    # each finger carries its own width and length, in nm
+    assert found[0].p == Finger("XMP1", "A", "VPWR", "Y", 0, 420, 150)
+    assert found[0].n == Finger("XMN1", "A", "n1", "Y", 0, 420, 150)
 
 
 def test_columns_fingers_alternate():
@@ -151,23 +153,128 @@ def nand3():
                 ("XMN1", "Y", "A", "n1"), ("XMN2", "n1", "B", "n2"), ("XMN3", "n2", "C", "VGND"))
 
 
-def test_an_excluded_order_and_its_mirror_are_not_placed_again():
+def whole_row(placement, flips=True):
+    """A nogood that names every column of a placed row, with its flips or with either flip."""
+    window = []
+    for column, p, n in zip(placement.order, placement.p, placement.n):
+        chosen = []
+        for finger, oriented in ((column.p, p), (column.n, n)):
+            if finger is None:
+                chosen.append(None)
+            elif not flips:
+                chosen.append(ANY)
+            else:
+                chosen.append(0 if oriented == (finger.left, finger.right) else 1)
+        window.append((column.name, *chosen))
+    return Nogood(tuple(window))
+
+
+def test_a_refused_row_and_its_mirror_are_not_placed_again():
     budget = Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000)
     first, _ = place(nand3(), budget)
     order = [column.name for column in first.order]
-    second, _ = place(nand3(), budget, excluded=[order])
+    second, _ = place(nand3(), budget, nogoods=[whole_row(first, flips=False)])
     again = [column.name for column in second.order]
     assert again not in (order, list(reversed(order)))
     assert second.cost >= first.cost
 
 
-def test_excluding_both_orders_of_two_columns_leaves_nothing():
+def test_refusing_both_orders_of_two_columns_leaves_nothing():
     from grapl.solve import Infeasible
+    first, _ = place(nand2(), Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000))
     with pytest.raises(Infeasible, match="gr_nand2_t: place"):
         place(nand2(), Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000),
-              excluded=[["XMP1/XMN1", "XMP2/XMN2"]])
+              nogoods=[whole_row(first, flips=False)])
 
 
-def test_excluding_an_unknown_column_fails():
-    with pytest.raises(KeyError, match="XMP9"):
-        place(nand2(), DEFAULT_BUDGET, excluded=[["XMP9/XMN9", "XMP2/XMN2"]])
+def test_a_nogood_naming_an_unknown_column_fails():
+    with pytest.raises(ValueError, match="gr_nand2_t: place: nogood names no column XMP9/XMN9"):
+        place(nand2(), DEFAULT_BUDGET, nogoods=[Nogood((("XMP9/XMN9", 0, 0),))])
+
+
+def test_a_nogood_with_a_flip_for_a_missing_finger_fails():
+    cells = columns(cell("gr_t", ("XMP1", "Y", "A", "VPWR"), ("XMN1", "Y", "B", "VGND")))
+    with pytest.raises(ValueError, match="gr_t: place: nogood gives column 1 a wrong p flip"):
+        model("gr_t", cells, nogoods=[Nogood((("XMN1", 0, 0),))])
+
+
+def test_a_nogood_entering_on_a_net_of_one_column_fails():
+    with pytest.raises(ValueError, match="gr_nand3_t: place: nogood net A reaches fewer than two columns"):
+        model("gr_nand3_t", columns(nand3()), nogoods=[Nogood((("XMP2/XMN2", ANY, ANY),), frozenset({"A"}))])
+
+
+# Every row of the three-column nand3, with the model's own values for it, so that a nogood's
+# clauses can be held against a plain reading of what it covers.
+
+def all_rows(cells):
+    for order in itertools.permutations(range(len(cells))):
+        fingers = [(index, row) for index in order for row in ("p", "n") if cells[index].finger(row)]
+        for bits in itertools.product((0, 1), repeat=len(fingers)):
+            yield list(order), dict(zip(fingers, bits))
+
+
+def row_values(built, cells, order, flips):
+    count = len(cells)
+    values = {name: 0 for name in built.vars}
+    nodes = [count] + order + [count]
+    for tail, head in zip(nodes, nodes[1:]):
+        values[f"next_{tail}_{head}"] = 1
+    for (index, row), bit in flips.items():
+        values[f"flip_{row}_{index}"] = bit
+    for position, index in enumerate(order):
+        values[f"at_{index}_{position}"] = 1
+    for name in built.vars:
+        if name.startswith(("break_", "cut_above_")):
+            values[name] = 1
+    for net in cut_nets(cells):
+        touching = [position for position, index in enumerate(order) if net in cells[index].nets()]
+        for position in range(count - 1):
+            left = min(touching) <= position
+            right = max(touching) > position
+            values[f"left_{net}_{position}"] = int(left)
+            values[f"right_{net}_{position}"] = int(right)
+            values[f"cross_{net}_{position}"] = int(left and right)
+    return values
+
+
+def covers(nogood, cells, order, flips):
+    names = [cells[index].name for index in order]
+    size = len(nogood.window)
+    for start in range(len(order) - size + 1):
+        end = start + size - 1
+        if names[start:end + 1] != [name for name, _, _ in nogood.window]:
+            continue
+        same = all(wanted in (None, ANY) or flips[order[start + offset], row] == wanted
+                   for offset, (_, p, n) in enumerate(nogood.window) for row, wanted in (("p", p), ("n", n)))
+        left = set().union(*(cells[index].nets() for index in order[:start]))
+        right = set().union(*(cells[index].nets() for index in order[end + 1:]))
+        if same and nogood.enters_left <= left and nogood.enters_right <= right:
+            return True
+    return False
+
+
+NOGOODS = {
+    "window of two with flips": Nogood((("XMP1/XMN1", 1, 0), ("XMP2/XMN2", 0, 1))),
+    "column entered from the left": Nogood((("XMP3/XMN3", 0, ANY),), frozenset({"Y"})),
+    "column entered from both sides": Nogood((("XMP2/XMN2", ANY, 1),), frozenset({"Y"}), frozenset({"Y"})),
+    "window of two entered from the right": Nogood((("XMP3/XMN3", ANY, ANY), ("XMP2/XMN2", 1, ANY)),
+                                                    enters_right=frozenset({"n1"})),
+}
+
+
+@pytest.mark.parametrize("name", sorted(NOGOODS))
+def test_nogood_clauses_leave_out_exactly_the_rows_covered(name):
+    nogood = NOGOODS[name]
+    cells = columns(nand3())
+    built, _ = model("gr_nand3_t", cells, nogoods=[nogood])
+    plain, _ = model("gr_nand3_t", cells)
+    kept = left_out = 0
+    for order, flips in all_rows(cells):
+        if plain.violations(row_values(plain, cells, order, flips)):
+            continue
+        covered = covers(nogood, cells, order, flips) or covers(nogood.mirrored(), cells, order, flips)
+        allowed = not built.violations(row_values(built, cells, order, flips))
+        assert allowed != covered, (order, flips)
+        kept += allowed
+        left_out += covered
+    assert kept and left_out

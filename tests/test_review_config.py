@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = [
     ROOT / "tests" / "cases" / "review" / "lvtn.toml",
     ROOT / "tests" / "cases" / "cells" / "edge.toml",
+    ROOT / "tests" / "cases" / "cells" / "generator.toml",
 ]
 
 

@@ -278,3 +278,58 @@ def test_z3_unsat_but_cpsat_solves_is_a_disagreement(monkeypatch):
     with pytest.raises(SolveError, match="z3 and cp-sat disagree") as caught:
         solve(model, PLENTY)
     assert not isinstance(caught.value, Infeasible)
+
+
+# Confirmed solves: CP-SAT first, then z3 proves the same optimum from both sides.
+
+def width_model(least):
+    model = Model("gr_test", "compact")
+    width = model.int("width", 0, 1000)
+    model.linear([(1, width)], ">=", least)
+    model.minimize([(1, width)])
+    return model
+
+
+def test_confirmed_optimum_takes_two_z3_calls():
+    solution = solve(width_model(537), PLENTY, confirm=True)
+    assert solution.cost == 537 and solution["width"] == 537
+    assert solution.trace == [(536, "unsat"), (537, "sat")]
+    assert solution.z3_calls == 2 and solution.z3_rlimit > 0
+
+
+def test_confirmed_optimum_at_the_lower_bound_takes_one():
+    solution = solve(width_model(0), PLENTY, confirm=True)
+    assert solution.cost == 0 and solution.trace == [(0, "sat")]
+
+
+def test_a_floor_stands_for_the_proof_below_it():
+    solution = solve(width_model(537), PLENTY, floor=537, confirm=True)
+    assert solution.trace == [(537, "sat")]
+    rising = solve(width_model(537), PLENTY, floor=530)
+    assert rising.trace[0] == (530, "unsat") and rising.cost == 537
+
+
+@pytest.mark.parametrize("claimed, message", [(538, "z3 cost 537, cp-sat cost 538"),
+                                              (536, "z3 cost 537, cp-sat cost 536")])
+def test_a_claim_z3_cannot_confirm_is_a_disagreement(monkeypatch, claimed, message):
+    monkeypatch.setattr(solving, "_solve_cpsat", lambda model, budget, seed: (claimed, {}, 0, 0))
+    with pytest.raises(SolveError, match=f"^gr_test: compact: z3 and cp-sat disagree: {message}$"):
+        solve(width_model(537), PLENTY, confirm=True)
+
+
+def test_confirmed_infeasible_needs_both_proofs(monkeypatch):
+    with pytest.raises(solving.Infeasible, match=r"^gr_xor2_1: place: z3: unsat at the last bound 12$") as caught:
+        solve(unsat_model(), PLENTY, confirm=True)
+    assert caught.value.counts["z3_calls"] == 1 and "cpsat_conflicts" in caught.value.counts
+
+    def infeasible(model, budget, seed):
+        raise solving.Infeasible("gr_test: compact: cp-sat: infeasible", {"cpsat_conflicts": 0})
+    monkeypatch.setattr(solving, "_solve_cpsat", infeasible)
+    with pytest.raises(SolveError, match=r"^gr_test: compact: z3 and cp-sat disagree: "
+                                         r"cp-sat is infeasible, z3 found cost 537$"):
+        solve(width_model(537), PLENTY, confirm=True)
+
+
+def test_confirmed_solve_keeps_its_budget():
+    with pytest.raises(SolveError, match=r"^gr_test: place: z3: budget of 1 rlimit spent at bound 0$"):
+        solve(pigeons(6), Budget(z3_rlimit=1, cpsat_conflicts=100_000), confirm=True)

@@ -36,9 +36,9 @@ module gr_maj3_1 (
     // ns: min is the least entry of the grapl__tt_025C_0v50 table and typ its middle grid point,
     // max the middle grid point of the grapl__ss_n40C_0v50 table
     specify
-        (A => X) = (232.841:393.628:30227.2, 252.836:394.373:33274);
-        (B => X) = (232.043:394.789:30032.4, 248.919:390.943:33143.5);
-        (C => X) = (209.031:365.077:28771.7, 232.703:363.771:30655.9);
+        (A => X) = (222.362:384.333:29633.6, 233.875:375.145:31568.3);
+        (B => X) = (225.414:387.701:29628.3, 240.754:382.093:32452.3);
+        (C => X) = (200.796:356.192:28219.4, 219.499:350.505:29536.6);
     endspecify
 endmodule
 `endcelldefine

@@ -34,8 +34,8 @@ module gr_xor2_1 (
     // ns: min is the least entry of the grapl__tt_025C_0v50 table and typ its middle grid point,
     // max the middle grid point of the grapl__ss_n40C_0v50 table
     specify
-        (A => X) = (193.596:501.459:48933, 222.789:483.089:37772.3);
-        (B => X) = (201.057:509.678:50226.5, 206.201:443.901:35338.4);
+        (A => X) = (228.009:540.059:52233.6, 275.285:477.871:43314.3);
+        (B => X) = (227.199:538.667:52548.5, 248.977:459.003:39830.3);
     endspecify
 endmodule
 `endcelldefine

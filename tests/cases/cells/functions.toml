@@ -16,3 +16,19 @@ outputs = { X = "A&S" }
 [nand2_renamed]
 inputs = ["A", "C"]
 outputs = { Y = "!(A&C)" }
+
+[nand2_mixed]
+inputs = ["A", "B"]
+outputs = { Y = "!(A&B)" }
+
+[grt_ha_16]
+inputs = ["A", "B"]
+outputs = { COUT = "A&B", SUM = "A^B" }
+
+[inv_fingered]
+inputs = ["A"]
+outputs = { Y = "!A" }
+
+[inv_wide]
+inputs = ["A"]
+outputs = { Y = "!A" }

@@ -1,4 +1,4 @@
-* inverter whose widths leave no gate-contact track in the channel
+* inverter with 0.65 um fingers in both rows, whose gate licon has 0.03 um of room between them
 .subckt inv_wide A VGND VNB VPB VPWR Y
 XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15

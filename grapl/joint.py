@@ -1,0 +1,175 @@
+"""Placement and routing as one question, answered by both solvers.
+
+The placement model proposes its best row; when both solvers prove that the row cannot be
+routed, the smallest window of neighbouring columns whose own routing is still infeasible
+becomes a nogood in the placement model, and the question is asked again. A nogood leaves out
+every row that holds the same window with at least the same nets entering it, so the row
+drawn is the cheapest one that routes, and the last unsat placement is the build's failure.
+"""
+
+from dataclasses import dataclass, field, replace
+from itertools import product
+
+from grapl import place, route
+from grapl.row import CellError, Nets, elements_of, fixed_places, nets_of, outside_of, window
+from grapl.solve import Infeasible, solve
+from grapl.template import contact_range
+
+# Rounds of placement and routing before the build gives up; a count, so that a rebuild
+# stops at the same place.
+ROUNDS = 60
+
+
+@dataclass
+class Answer:
+    placement: place.Placement
+    elements: list
+    nets: list
+    routes: dict  # net -> route.Route
+    nogoods: list = field(default_factory=list)
+
+
+def pairable(p_finger, n_finger):
+    """A p and an n finger share a column only where a gate licon fits between them."""
+    low, high = contact_range(n_finger.width, p_finger.width)
+    return low <= high
+
+
+def tally(counts, model, solution, proof=None):
+    """Add one solve's counts to the cell's totals; with no solution, the counts of an infeasibility proof."""
+    total = counts.setdefault(model, {"solves": 0, "infeasible": 0, "z3_calls": 0, "z3_rlimit": 0,
+                                      "cpsat_conflicts": 0, "cpsat_branches": 0})
+    if solution is None:
+        total["infeasible"] += 1
+        for key, value in (proof or {}).items():
+            total[key] += value
+        return
+    total["solves"] += 1
+    total["z3_calls"] += solution.z3_calls
+    total["z3_rlimit"] += solution.z3_rlimit
+    total["cpsat_conflicts"] += solution.cpsat_conflicts
+    total["cpsat_branches"] += solution.cpsat_branches
+
+
+def place_and_route(sch, ports, budgets, counts, rounds=ROUNDS):
+    cell = sch.name
+    info = Nets.of(place.columns(sch, pairable), ports)
+
+    # Nogoods only take rows away, so each round's optimum is at least the last one, and z3's
+    # proofs below it still hold.
+    nogoods = []
+    floor = None
+    for _ in range(rounds):
+        try:
+            placement, placed = place.place(sch, budgets["place"], nogoods=nogoods, pairable=pairable,
+                                            floor=floor, confirm=True)
+        except Infeasible as proof:
+            tally(counts, "place", None, proof.counts)
+            raise CellError(f"{cell}: no placement routes: {proof} with {len(nogoods)} routing "
+                            "nogoods (z3 and cp-sat agree)") from None
+        tally(counts, "place", placed)
+        floor = placed.cost
+
+        elements = elements_of(placement)
+        nets = nets_of(cell, elements, info)
+        route_model, decode = route.model(cell, nets, fixed_places(elements))
+        try:
+            routed = solve(route_model, budgets["route"], confirm=True)
+        except Infeasible as proof:
+            tally(counts, "route", None, proof.counts)
+            nogoods.append(explain(cell, placement, info, budgets["route"], counts))
+            continue
+        tally(counts, "route", routed)
+        return Answer(placement, elements, nets, decode(routed), nogoods)
+    raise CellError(f"{cell}: budget of {rounds} placement rounds spent with {len(nogoods)} routing nogoods")
+
+
+def flips_of(placement, start, end, turned=None):
+    """(column name, p flip, n flip) of the placed columns, with turned ones reversed and
+    either flip of a fingered row given as ANY where any turns it."""
+    found = []
+    for offset, position in enumerate(range(start, end + 1)):
+        column = placement.order[position]
+        chosen = []
+        for row_index, (row, oriented) in enumerate((("p", placement.p[position]),
+                                                    ("n", placement.n[position]))):
+            finger = column.finger(row)
+            if finger is None:
+                chosen.append(None)
+                continue
+            value = 0 if oriented == (finger.left, finger.right) else 1
+            extra = (turned or {}).get(offset, (0, 0))[row_index]
+            chosen.append(place.ANY if extra == place.ANY else value ^ extra)
+        found.append((column.name, *chosen))
+    return tuple(found)
+
+
+def refused(cell, placement, start, end, info, budget, counts, outside=None, turned=None):
+    """Whether both solvers prove that the window from start to end cannot be routed.
+
+    outside may leave out entering nets, and turned flips columns of the window, as in
+    window(); the counts of either answer go to the route totals.
+    """
+    outside = outside or outside_of(placement, start, end, info)
+    elements = window(placement, start, end, turned)
+    nets = nets_of(cell, elements, info, outside)
+    route_model, _ = route.model(f"{cell} window {start}-{end}", nets, fixed_places(elements))
+    try:
+        found = solve(route_model, budget, confirm=True)
+    except Infeasible as proof:
+        tally(counts, "route", None, proof.counts)
+        return True
+    tally(counts, "route", found)
+    return False
+
+
+def explain(cell, placement, info, budget, counts):
+    """The nogood of the smallest window whose routing is infeasible, with the fewest nets entering.
+
+    Each side of the window is found by bisection, because a window inside a refused one is
+    easier to route and the whole row is known to be refused. Then each entering net is left
+    out where the window stays refused without it, and a window of one column is tried in its
+    other flips, so that the nogood covers as many rows as the proof allows.
+    """
+    count = len(placement.order)
+
+    def refused_(start, end, outside=None, turned=None):
+        return refused(cell, placement, start, end, info, budget, counts, outside, turned)
+
+    low, high = 0, count - 1  # the start lies in low..high, and low is refused
+    while low < high:
+        middle = (low + high + 1) // 2
+        if refused_(middle, count - 1):
+            low = middle
+        else:
+            high = middle - 1
+    start = low
+    low, high = start, count - 1  # the end lies in low..high, and high is refused
+    while low < high:
+        middle = (low + high) // 2
+        if refused_(start, middle):
+            high = middle
+        else:
+            low = middle + 1
+    end = high
+
+    outside = outside_of(placement, start, end, info)
+    if (start, end) == (0, count - 1) and not refused_(start, end, outside):
+        raise CellError(f"{cell}: route: the row refused routing, yet it routes as a window")
+    for side in ("enters_left", "enters_right"):
+        for net in sorted(getattr(outside, side)):
+            fewer = replace(outside, **{side: getattr(outside, side) - {net}})
+            if refused_(start, end, fewer):
+                outside = fewer
+
+    turned = None
+    if start == end:
+        column = placement.order[start]
+        rows = [index for index, row in enumerate(("p", "n")) if column.finger(row) is not None]
+        others = [tuple(bits[rows.index(index)] if index in rows else 0 for index in range(2))
+                  for bits in product((0, 1), repeat=len(rows)) if any(bits)]
+        if all(refused_(start, end, outside, {0: other}) for other in others):
+            turned = {0: (place.ANY, place.ANY)}
+
+    return place.Nogood(flips_of(placement, start, end, turned), frozenset(outside.enters_left),
+                        frozenset(outside.enters_right))

@@ -21,12 +21,14 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 
 | cell | function | devices | size (um) | kit cell (um) |
 | --- | --- | --- | --- | --- |
-| gr_xor2_1 | X = A ^ B | 10 | 5.06 x 2.72 | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
-| gr_maj3_1 | X = AB + BC + CA | 12 | 5.52 x 2.72 | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
+| gr_xor2_1 | X = A ^ B | 10 | 4.60 x 2.72 | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
+| gr_maj3_1 | X = AB + BC + CA | 12 | 5.06 x 2.72 | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
+| gr_ha_1 | COUT = AB, SUM = A ^ B | 14 | 6.90 x 2.72 | sky130_fd_sc_hd__ha_1, 4.60 x 2.72 |
+| gr_fa_1 | COUT = AB + BC + CA (C = CIN), SUM = A ^ B ^ CIN | 28 | 10.58 x 2.72 | sky130_fd_sc_hd__fa_1, 7.36 x 2.72 |
 
-The sizes are those of `make cells` on 2026-12-19. Our cells are 1.5 to 1.6 times as wide as the kit's. The generated channel holds three li1 tracks under the hvtp band, so some nets jump on met1, and every pin column sits on the router's grid. Each datasheet in doc/cells gives the figures at 0.5 V.
+The sizes are those of `make cells` on 2026-12-20. Our cells are 1.38 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V.
 
-The other cells of the specification (gr_fa_1, gr_ha_1, gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed block and the study are not built yet. Each has its row in `signoff/pending`.
+The other cells of the specification (gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed block and the study are not built yet. Each has its row in `signoff/pending`.
 
 ## Layout
 

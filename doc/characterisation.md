@@ -3,9 +3,9 @@
 Every built cell is characterised at both locked corners (tt_025C_0v50 and ss_n40C_0v50) on the netlist that `signoff extract` writes to build/extracted, because that is the netlist that signoff's logic and arcs checks simulate again. The models are the kit's libs.tech/combined. `make char libs` runs it all:
 
 ```
-.venv/bin/python -m grapl.char --out build gr_xor2_1 gr_maj3_1
+.venv/bin/python -m grapl.char --out build gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
 .venv/bin/python -m grapl.liberty --out build tt_025C_0v50 ss_n40C_0v50
-.venv/bin/python -m grapl.verilog --out build gr_xor2_1 gr_maj3_1
+.venv/bin/python -m grapl.verilog --out build gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
 ```
 
 The first writes build/char/CORNER/CELL.json, the second build/lib/grapl__CORNER.lib and the third build/verilog/CELL.v. `make views` copies the Liberty and Verilog files over the committed ones in lib/ and verilog/, and the rebuilt check of `signoff run` holds the two equal.

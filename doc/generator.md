@@ -1,6 +1,8 @@
 # Cell generator
 
-A grapl cell is drawn from its schematic in four steps. Placement orders the transistors into gate columns, routing gives every net a track in the channel between the rows, compaction fixes the x of every column on the 0.005 um grid, and assembly draws the result on the row template. Placement, routing and compaction are each built once as a solver-neutral model (grapl/model.py) and solved by z3 and by CP-SAT. The two optimal costs must agree, and the layout is drawn from the z3 solution. An unsat answer at the last bound, an unknown answer, a spent budget or a disagreement stops the build with an error that names the cell, the model and the solver. Budgets are counts (z3 rlimit, CP-SAT conflicts), every solver runs on one thread with seed 1, and a rebuild writes the same bytes.
+A grapl cell is drawn from its schematic in four steps. Placement orders the transistors into gate columns, routing gives every net a run in the channel between the rows or in met1, compaction fixes the x of every column on the 0.005 um grid, and assembly draws the result on the row template. Placement and routing are asked as one question: the placement model takes every routing proof as a constraint, so the row drawn is the cheapest one that routes. Every model is built once as a solver-neutral description (grapl/model.py) and solved by z3 and by CP-SAT, on one thread with seed 1 and a budget of counts (z3 rlimit, CP-SAT conflicts). The two optimal costs must agree, and the layout is drawn from the z3 solution. An unsat answer at the last bound, an unknown answer, a spent budget or a disagreement stops the build with an error that names the cell, the model and the solver, and a rebuild writes the same bytes.
+
+In the generator CP-SAT answers first and z3 confirms its optimum c from both sides: unsat at c - 1 and sat at c (`solve(..., confirm=True)`). That is the same pair of answers that ends z3's own rising search, and it takes two calls where the search took ten or more. A claim z3 cannot confirm is a disagreement.
 
 ## Row template
 
@@ -14,30 +16,132 @@ Cells are 2.72 um tall on the 0.46 um unithd site. The wells, implants and rails
 | hvtp | 0 to width | 2.34 to 2.72 |
 | met1 rails, VGND and VPWR | 0 to width | -0.24 to 0.24, 2.48 to 2.96 |
 | li1 rails | 0 to width | -0.085 to 0.085, 2.635 to 2.805 |
-| n diffusion | per run | 0.235 to 0.235 + Wn |
-| p diffusion | per run | 2.16 - Wp to 2.16 |
+| n diffusion | per finger | 0.235 to 0.235 + W |
+| p diffusion | per finger | 2.16 - W to 2.16 |
+| n straps, p straps | per strip | 0.255 to 0.595, 1.87 to 2.295 |
 | areaid.sc | 0 to width | 0 to 2.72 |
 
 Every kit cell, the tap and fill cells included, draws hvtp from 1.25 um to its top edge. The plan had our cells draw none, and signoff's abutment check then found hvtp.1 and hvtp.2 errors at the VPWR boundary between mirrored rows, where the hvtp of two kit cells met corner to corner beside ours. We therefore draw a full-width hvtp band of minimum width (0.38 um) along the top edge and keep our pfet_01v8 gates hvtp.4 (0.18 um) below it, so the p diffusion ends at 2.16 um. No p gate lies under hvtp, so the pull-ups stay standard-Vt.
 
-Each diffusion strip carries one licon, near its rail, under a vertical li1 strap. VGND and VPWR straps run on into the li1 rails, which are joined to the met1 rails by mcon at the 0.46 um pitch. One licon is enough at the currents of a 0.5 V cell.
+Each diffusion strip carries one licon, near its rail, under a vertical li1 strap. VGND and VPWR straps run on into the li1 rails, which are joined to the met1 rails by mcon at the 0.46 um pitch. One licon is enough at the currents of a 0.5 V cell. Each strap runs on to hold an mcon on the router's nearest grid row (0.51 um over the n row, 2.21 um over the p row), so that an output has a pin point at its rail side too.
 
-The channel between the straps holds three li1 tracks at 0.93, 1.27 and 1.61 um. A gate contact (poly pad, licon and a li1 pad lying along the track) can sit only on a track whose licon keeps licon.14 (0.19 um) from both diffusion rows. With Wn up to 0.42 um and Wp up to 0.55 um that is the lower two tracks. The npc is one full-width band that covers 0.975 to 1.345 um and every gate licon drawn by 0.1 um, so contacts on the 0.93 um track alone give 0.745 to 1.345 um, and the build stops if the band comes within licon.4 (0.09 um) of a diffusion licon. Every single-height kit cell that draws npc at its side edges (420 of the 430 in the kit's GDS, as tests/test_npc.py reads them) covers 0.975 to 1.345 um there, so the bands of abutted cells merge over at least 0.37 um and keep npc.1.
+The npc is one full-width band that covers 0.975 to 1.345 um and every gate licon drawn by 0.1 um, so contacts on the 0.93 um track alone give 0.745 to 1.345 um, and the build stops if the band comes within licon.4 (0.09 um) of a diffusion licon. Every single-height kit cell that draws npc at its side edges (420 of the 430 in the kit's GDS, as tests/test_npc.py reads them) covers 0.975 to 1.345 um there, so the bands of abutted cells merge over at least 0.37 um and keep npc.1.
 
 Cells with nfet_01v8_lvt (none yet) must keep lvtn 0.38 um inside both side edges, so that an abutted kit cell's hvtp keeps lvtn.9, and start it 0.19 um or more above the bottom edge, so that a row mirrored about VGND keeps lvtn.2. The generator does not draw lvt rows yet.
 
+## Devices at their own sizes
+
+Every device is drawn at the W, L and nf of its schematic line. A device with nf > 1 becomes nf fingers of W / nf each, and every finger is a gate column of its own on the device's gate net; neighbouring fingers share their strip. A p finger and an n finger on one gate net share a column where a gate licon fits between them, and stand in columns of their own otherwise. The n and p gates of one column may differ in length, and the poly changes width under the pad between the rows.
+
+A finger must fit its row, or the build stops with an error that names the cell, the device and the limit:
+
+| row | least width | greatest width | set by |
+| --- | --- | --- | --- |
+| n | 0.42 um | 0.655 um | diff/tap.2 below, nsd.5a to the nsdm edge at 1.015 um above |
+| p | 0.42 um | 0.675 um | diff/tap.2 below, diff/tap.8 to the nwell edge at 1.305 um above |
+
+Neighbouring fingers of different widths may share a strip. The strip steps down at the narrower width, the wider finger keeps 0.25 um of full-width diffusion past its gate (poly.7), and the narrower gate keeps 0.075 um from the wider diffusion where its poly leaves its own (poly.4), so the two gates stand at least 0.325 um apart. Compaction sees the wider finger's full-width tail as a diffusion shape of its column, and the narrower gate's poly beyond its own diffusion as field poly that poly.4 holds off it. Only Magic's deck checks the step, and tests/cases/cells/nand2_mixed.spice (0.42 and 0.55 um pull-ups on one strip) passes it in tests/cases/cells/generator.toml.
+
+## Gate contacts
+
+A gate licon may sit anywhere in its column between two limits set by the column's own fingers:
+
+| limit | rule | 0.42 um nfet, 0.55 um pfet |
+| --- | --- | --- |
+| above the n finger | licon.14 (0.19 um) from the licon, poly.4 (0.075 um) from the poly pad | 0.93 um |
+| below the p finger | licon.9 (0.11 um) to the psdm, which encloses the p diffusion by psd.5a (0.125 um) | 1.29 um |
+
+The upper limit is the wider of the two, so a gate contact under a 0.55 um pull-up stops 0.235 um below the p diffusion and the 1.61 um track is out of its reach. A row wider than 0.42 um raises the lower limit (a 0.65 um nfet puts it at 1.16 um). A column with one finger reaches the outer track on its open side. Compaction holds the same two rules against the diffusion of neighbouring columns, and licon.2 and poly.2 against their contacts and poly.
+
+Each net's gate licons sit on its run's y where the column allows it, and as near to it as the limits allow otherwise, with a li1 bar from the licon to the run. li.5 wants 0.08 um of li1 past the licon on two opposite sides. A li1 run through the contact gives that left and right. Elsewhere compaction picks between a pad along the track (0.33 um wide) and the bar grown 0.08 um past the licon above and below (0.17 um wide), the second only where no other net's li1 comes within li.3 of it at that column. A pad that would face its own run closer than li.3 runs on into it, so the li1 of a net leaves no notch.
+
+Gate contacts do not need the router's grid, and no longer sit only on the channel tracks: only pins do.
+
 ## Placement
 
-A column is one poly line that gates a p finger, an n finger, or both when they share the gate net. Placement is a path through the columns with a successor literal for every ordered pair and a flip literal for each finger. Neighbouring columns share a diffusion strip where the facing nets are equal, and a break costs width. The cost is the number of breaks, then, as the tie-break, the largest number of nets crossing any cut between columns. z3 answers "cost at most k" for k = 0, 1, 2 and so on, and CP-SAT solves the same path with AddCircuit.
+A column is one poly line that gates a p finger, an n finger or both. Placement is a path through the columns with a successor literal for every ordered pair and a flip literal for each finger. Neighbouring columns share a diffusion strip where the facing nets are equal, and a break costs width. The cost is the number of breaks, then, as the tie-break, the largest number of nets crossing any cut between columns. z3 answers "cost at most k" for rising k, and CP-SAT solves the same path with AddCircuit. A row and its mirror image cost the same and route alike, so the first column is kept in the left half.
+
+## Placement and routing as one question
+
+The generator asks for the best placement, and routes it. If both solvers prove that routing infeasible, the proof goes back into the placement model as a nogood, and placement is asked again. The row drawn is therefore the cheapest row that routes, and when no row routes the build stops on the placement model's last unsat answer, which names the number of nogoods it held. No infeasible answer is passed over. Rounds are limited by count (60), never by time.
+
+A nogood names a window of neighbouring columns, their flips, and the nets that enter the window from each side. It leaves out every row that holds the same window, at any position and in either orientation, with at least those nets reaching columns to its left and to its right. Such a row cannot route, because the window's own routing is a relaxation of the row's:
+
+- the window holds its gate columns and strips, with the strips at its sides kept only for nets that are wired in any placement (gate nets, ports, and nets on both rows or on three finger sides or more);
+- a net that reaches columns outside enters at the side as a terminal with no shapes, and a port that reaches outside may keep its pin there;
+- a net on two finger sides of one row, one of them outside, is left out.
+
+Adding columns or entering nets only adds constraints, so the window is found by bisection from each side, starting from the whole row, which is known to be refused. Each entering net is then dropped where the window stays refused without it, and a window of one column is tried in its other flips; where all are refused, its flips are left free. Each step is one routing solve by both solvers, and every answer counts in the route totals.
+
+The placement model holds the nets that touch columns left and right of each cut exactly, in both directions, so that a nogood's condition on them cannot be escaped. Since nogoods only take rows away, each round's optimum is at least the last one, and z3 starts from it.
 
 ## Routing
 
-After placement the cell is a row of elements: a contact column for every strip (two at a break) and a gate column for every poly line. Every net that needs wiring picks one option, which is a track for its horizontal trunk and a layer, together with a pin column for a port. The li1 places an option fills are its trunk, the stubs from its straps to the trunk, its gate pads and its pin. Two options conflict when they fill the same li1 or met1 place, and a stub or pin fills every track it comes within li.3 of.
+After placement the cell is a row of elements: a contact column for every strip (two at a break) and a gate column for every poly line. Every net that needs wiring picks one option: a run on one of five levels, and for a port, a pin place. The levels are three channel tracks (0.93, 1.27 and 1.61 um) in li1 or in met1, and met1 over either row (0.51 and 2.21 um, on the router's grid rows next to the rails). A strap reaches a channel run with a li1 stub and a run over its own row with an mcon on the strap; a strap of the other row and a gate reach a run over a row with a li1 riser across the channel. A met1 run in the channel has an li1-to-met1 via at each terminal column.
 
-Where li1 cannot serve, a trunk runs on met1 over the channel track, through li1-to-met1 stacks at its terminals (cost 2). A net whose straps all lie in one row can instead be joined by met1 over that row, through mcons on the straps (cost 1). Both sit one met1 space (m1.2) clear of the rails, and the LEF lists them as OBS. The objective is the sum of these costs.
+An option fills li1 places (a track or a row's strap zone at a column) and met1 places. At most one net fills each place, with one pseudo-Boolean at-most-one constraint per place. The rails' straps fill their zones. The objective is the sum of these costs:
 
-An input's pin is a vertical li1 bar at one of its gate columns. An output's pin is the strap and stub at one of its contact columns. Either must hold two whole mcons on the router's li1 grid (y = 0.17 + 0.34k um), and compaction puts the pin column on the li1 x grid (0.23 + 0.46k um).
+| item | cost |
+| --- | --- |
+| run on li1 | 0 |
+| run on met1 in the channel | 8 |
+| run on met1 over a row | 4, and 4 for each riser across the channel |
+| crowded place: upright li1 of two nets facing each other across neighbouring columns at one place | 3 |
+
+A crowded place holds the two columns li.3 apart instead of at their contact pitch, about 0.08 to 0.16 um of width, so the last term keeps the cell narrow.
+
+An input's pin is a vertical li1 bar at one of its gate columns over two grid rows (0.51 and 0.85, 0.85 and 1.19, 1.19 and 1.53, or 1.87 and 2.21 um). An output's pin is the strap and stub at one of its contact columns, which must hold two whole mcons on the router's grid (y = 0.17 + 0.34k um). The pin's option names the grid row where the block's router reaches it, and that row's router pad (0.29 um square) keeps m1.2 from every met1 of ours: the option leaves out every met1 run within 0.4 um of it at that column. After routing, every other pin place that the routed cell leaves free (its li1 unfilled by other nets, its access clear of met1) is offered to compaction too.
+
+### met1 left free
+
+Our met1 lies on the three channel tracks and the two rows only, and the LEF lists it as OBS. Every pin keeps one grid point whose router pad is clear of our met1 by m1.2, and the pin label sits on it. Apart from that, the router's horizontal met1 tracks over a cell are free only in part. The table gives the share of each track's length with no met1 of ours within m1.2, for the cells built by `python -m grapl.build --out build/cases gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1` at this change (tracks at 0.17 and 2.55 um lie under the rails):
+
+| cell | 0.51 | 0.85 | 1.19 | 1.53 | 1.87 | 2.21 um |
+| --- | --- | --- | --- | --- | --- | --- |
+| gr_xor2_1 | 49 % | 28 % | 17 % | 15 % | 15 % | 66 % |
+| gr_maj3_1 | 68 % | 47 % | 36 % | 46 % | 100 % | 100 % |
+| gr_ha_1 | 76 % | 57 % | 38 % | 46 % | 54 % | 55 % |
+| gr_fa_1 | 25 % | 28 % | 28 % | 28 % | 34 % | 42 % |
+
+No track is free across the whole of gr_xor2_1 or gr_fa_1, so a block routes over them on met2 and above.
 
 ## Compaction
 
-Every element carries its shapes in local x. Every pair of shapes in two elements that a spacing rule binds gives one constraint, labelled with the rule's name: poly.2, licon.2, licon.11 (licon to gate), difftap.3 across a break, poly.4, li.3, ct.2 and m1.2. Shapes of one net that a trunk joins are compared only where they stand out of the trunk. Shapes keep half a spacing from both cell edges. The objective is the width in sites, then the smallest sum of x, so every column packs as far left as the rules allow.
+Every element carries its shapes in local x. Every pair of shapes in two elements that a spacing rule binds gives one constraint, labelled with the rule's name: poly.2, licon.2, licon.11 (licon to gate), difftap.3 across a break, poly.4 (gate, field poly and poly pad to diffusion), licon.14 and licon.9 + psdm.5a (gate licon to diffusion), li.3, ct.2 and m1.2. Shapes of one net that a trunk joins are compared only where they stand out of the trunk. Shapes keep half a spacing from both cell edges.
+
+Some shapes are variants that compaction chooses: a gate licon's pad along the track or upright, and every pin place, narrow on a grid line or 0.33 um wide within 0.08 um of one. Each variant's constraints hold only when it is taken, and exactly one place of each pin is taken. The width in sites is proved first, with every choice open. Then, with the choices of that answer held, a second model packs every column as far left as the rules allow (width, then the least sum of x), which is a far easier proof than both at once.
+
+A met1 run of more than one column gives its via pads their area (m1.6), so a pad reaches only m1.5 past its mcon along the run.
+
+## Width
+
+| cell | sites before | sites after | kit cell | sites | after / kit |
+| --- | --- | --- | --- | --- | --- |
+| gr_xor2_1 | 11 | 10 | xor2_1 | 7 | 1.43 |
+| gr_maj3_1 | 12 | 11 | maj3_1 | 8 | 1.38 |
+| gr_ha_1 | does not route | 15 | ha_1 | 10 | 1.50 |
+| gr_fa_1 | does not route | 23 | fa_1 | 16 | 1.44 |
+
+"Before" is the generator of the first cells (one width a row, gate contacts on the 0.93 and 1.27 um tracks, the best of six placements), "after" this one, both from `python -m grapl.build`.
+
+### Where gr_xor2_1 spends its width
+
+The kit's xor2_1 is 3.22 um wide: gates of L = 0.15 um on an unbroken n run and a p row with one break, gate contacts at one height, and li1 drawn freely around them. Ours is 4.60 um. From left to right, with the rule or grid that sets each step (x of each column's centre, in um):
+
+| from | to | step | set by |
+| --- | --- | --- | --- |
+| cell edge | nor strap, 0.28 | 0.28 | half of difftap.3 past the diffusion's end, which passes the licon by licon.5c |
+| nor strap | B gate, 0.69 | 0.41 | B's pin on the grid line 0.69 (licon.11 alone gives 0.265) |
+| B gate | VGND strap, 1.03 | 0.34 | li.3 between B's upright pad and the strap |
+| VGND strap | A gate, 1.53 | 0.50 | A's wide pin within 0.08 um of the grid line 1.61 (licon.11 alone gives 0.265) |
+| A gate | VPWR and nor strap, 1.95 | 0.42 | li.3 between A's pad along the track (0.33 um) and the strap |
+| VPWR and nor strap | X strap, 2.51 | 0.56 | the break: difftap.3 between two diffusion ends |
+| X strap | nor gate, 3.01 | 0.50 | li.3 between X's wide pin and the nor pad, both 0.33 um |
+| nor gate | VGND and p2 strap, 3.275 | 0.265 | licon.11 from the 0.25 um nfet gate |
+| VGND and p2 strap | A gate, 3.54 | 0.265 | licon.11 |
+| A gate | VPWR strap, 3.755 | 0.215 | licon.11 from the 0.15 um pfet gate (this strap is in the p row only) |
+| VPWR strap | B gate, 4.02 | 0.265 | poly.2 between the poly pads of A and B (0.48 from gate to gate) |
+| B gate | X and p2 strap, 4.285 | 0.265 | licon.11 |
+| X and p2 strap | cell edge | 0.28 | as on the left; 4.565 um, rounded up to 10 sites |
+
+The nfets' L = 0.25 um (needed at 0.5 V) costs 0.05 um at every contacted n strip against the kit's 0.15 um. Pins on the router's grid cost 0.38 um here, li1 pads and pins beside straps 0.47 um more than the contact pitch, and the break 0.30 um more than a shared strip.
