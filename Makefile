@@ -2,7 +2,10 @@
 PYTHON ?= .venv/bin/python
 VENV_STAMP = .venv/installed
 BUILD ?= build
-CELLS ?= gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
+# The central cells, which CI judges first (signoff/central.toml). gr_fa_dpl_1, the fifth, is
+# left out until the generator can route it (signoff/pending).
+CENTRAL := gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
+CELLS ?= $(CENTRAL)
 CORNERS := tt_025C_0v50 ss_n40C_0v50
 
 export PYTHONPATH := $(CURDIR)
@@ -50,16 +53,19 @@ unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff:
+	signoff run signoff/central.toml
 	signoff run signoff/primitives.toml
 	signoff run signoff/grapl.toml
 
-# each stage's time goes to build/stage-times.txt
+# Each stage's time goes to build/stage-times.txt. The central cells are judged first, and a
+# failing run stops the rest.
 test:
 	rm -f $(BUILD)/stage-times.txt
 	scripts/stage unit $(MAKE) --no-print-directory unit
 	scripts/stage build $(MAKE) --no-print-directory prims cells mag
 	scripts/stage extract $(MAKE) --no-print-directory extract
 	scripts/stage characterise $(MAKE) --no-print-directory char libs
+	scripts/stage signoff-central signoff run signoff/central.toml
 	scripts/stage signoff-primitives signoff run signoff/primitives.toml
 	scripts/stage signoff-grapl signoff run signoff/grapl.toml
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the first slice turned up (B1 to B3). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the cells turned up (B1 to B15). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -74,7 +74,7 @@ Plan review
      - Building the last three cells after the first five pass needs two sign-off runs, about 77 minutes in one CI run.
      - medium
      - Two stages, central cells first.
-     - Not built yet: signoff/central.toml comes with the other central cells. CI prints each stage's time.
+     - signoff/central.toml lists the five central cells with grapl.toml's paths and its own [routed] (build/central/), and ``make test`` runs it whole before the other two sign-off runs, stopping there if it fails (2026-12-20). It ends in SIGNOFF OPEN: its routed item (the central block is not built), gr_fa_dpl_1's items (no layout, row B13) and the compaction fault (B2) are pending rows. CI prints each stage's time.
 
 Second review
 -------------
@@ -134,10 +134,10 @@ Found while building
      - A full-width hvtp band of 0.38 um along the top edge, with our p gates hvtp.4 below it, so the p row ends at 2.16 um and holds at most 0.55 um with two gate-contact tracks (doc/generator.md).
      - ``signoff run signoff/grapl.toml``, check abutment, item rows_2.72um.
    * - B2
-     - signoff counts a fault's new per-rule DRC items only when the clean run has no error item. While cells of the specification are unbuilt (four after gr_ha_1 and gr_fa_1), the compaction fault's licon.5 and licon.11 errors in gr_xor2_1 are not counted.
+     - signoff counts a fault's new per-rule DRC items only when the clean run has no error item. While cells of the specification are unbuilt (four after gr_ha_1 and gr_fa_1), the compaction fault's licon.5 and licon.11 errors in gr_xor2_1 are not counted. The entry was added to signoff/central.toml too, where only gr_fa_dpl_1 is unbuilt, and ``signoff run signoff/central.toml`` on 2026-12-20 still did not count them, because gr_fa_dpl_1 has no layout.
      - medium
-     - None in the project. The fault entry stays as the plan names it.
-     - Pending row grapl:faults:compact_licon_gate (tool). tests/test_fault_compact.py and the lvs entry stand in.
+     - None in the project. The fault entry stays as the plan names it, in both configurations.
+     - Pending rows grapl:faults:compact_licon_gate and central:faults:compact_licon_gate (tool). tests/test_fault_compact.py and grapl.toml's lvs entry stand in.
    * - B3
      - The KLayout deck has no lvtn.9 rule, and Magic's version compares lvt and hvt gates, not lvtn as drawn.
      - medium
@@ -183,3 +183,24 @@ Found while building
      - medium
      - None yet. The placement budgets must be measured again for the larger cells (gr_fa_2, gr_fa_cpl_1) before they are built.
      - Not covered: found by one run, and the candidate was not chosen.
+   * - B12
+     - A 26-device DPL adder is 19 columns, because fingers paired only by equal gate net, and z3 spent its 60 M rlimit climbing from a bound that ignored forced breaks (plan review P3). With split-poly columns it is 15 columns. With the widest cut as tie-break, CP-SAT on one thread did not prove the optimum of the 15-column form within the 60,000-conflict budget (``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20). In probes, z3 spent 600 M rlimit at bound 85 of the 15-column form without proving it, and the two solvers gave no answer on the 19-column form within 10 minutes. With breaks alone as the cost, CP-SAT proved 5 breaks for the 19 columns in 29,537 conflicts.
+     - high
+     - An n and a p finger on different gate nets share a split-poly column where they have a diffusion net in common and both contacts fit (0.85 um of finger width in all, doc/generator.md). The model states a lower bound on the breaks (trail covers of each kind of column), which is 5 for the 19 columns and 1 for gr_fa_1. z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The tie-break is kept, because without it gr_fa_1 needed 31 placement rounds (440 s) to route. The DPL placement within its budget is not met.
+     - tests/test_place.py (split pairing in schematic order, a shared net and room needed, trail cover in both orders, the floor never above the optimum), tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass. The DPL placement is in gr_fa_dpl_1's pending rows.
+   * - B13
+     - The DPL adder's rows cross 6 or more nets at their widest cut (6 for the 15 columns, 7 for the 19, in probe runs outside the generator on 2026-12-20), and a split-poly column fills all three li1 tracks at its x. In one probe run (CP-SAT on several threads, breaks alone as the cost) every one of 8 routing proofs refused a single column with 5 to 8 nets passing it from each side. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide.
+     - high
+     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and pass-transistor cells need more: runs that change level, poly between gates, or more met1 levels. gr_fa_dpl_1 has its schematic and sizing but no layout.
+     - tests/test_cell.py::test_a_dpl_xor_with_two_split_columns_routes, a listed miss (xfail, strict). gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
+   * - B14
+     - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so the central configuration cannot share grapl.toml's block.
+     - medium
+     - signoff/central.toml has its own [routed] (build/central/6_final.odb and .gds) for the central block of the plan's Block section.
+     - Pending row central:routed:run until the block is placed and routed.
+   * - B15
+     - The plan's Cells section holds every cell symmetric in its inputs, so that no input-swap fault applies. gr_fa_dpl_1's function is, but its circuit is not: A drives two nfet gates and two pfet sources of the XOR stage and B the reverse, and on the schematic at tt A's pin capacitance is 5.67 fF rising and 3.10 fF falling against B's 2.50 and 4.45 fF (``sim/size/run.py --group dpl --arcs --second`` on 2026-12-20).
+     - low
+     - None in the project: the plan is not ours to change. An A-B swap in gr_fa_dpl_1's layout would keep its logic and move its pin capacitances, which lvs would still catch.
+     - Pending row grapl-spec:input_symmetry.
+

@@ -10,7 +10,7 @@ from dataclasses import dataclass, replace
 
 from grapl import compact, joint, route, schematic
 from grapl.compact import Shape
-from grapl.row import RAILS, CellError, fixed_places, gate_net, reach_of
+from grapl.row import RAILS, CellError, contacts_of, fixed_places
 from grapl.route import ROUTER_PAD
 from grapl.rules import rule
 from grapl.shapes import Drawing, nm
@@ -19,7 +19,8 @@ from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI
                             LI_SPACE, LICON, MCON_HALF, N_LICON_BOTTOM, NSDM_BOTTOM, NSDM_TOP,
                             NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, POLY_PAD_X, POLY_PAD_Y,
                             PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1, RAIL_OFFSET, RAIL_PITCH, SITE,
-                            band, contact_y, diff_band, gate_piece, npc_band, stub, width_limit)
+                            SPLIT_PAD_X, SPLIT_PAD_Y, band, contact_y, diff_band, gate_piece, npc_band, stub,
+                            width_limit)
 from grapl.vias import via_stack
 
 WELLS = ("VPB", "VNB")
@@ -255,43 +256,9 @@ def element_shapes(elements, routes, choices):
                 shapes.append(Shape("li1", -HALF_LI, bottom, HALF_LI, top, strip.net, "strap",
                                     band=li_band(strip.net)))
         else:
-            column = element.column
-            net = gate_net(column)
-            level = run_y(routes[net])
-            reach = reach_of(column)
-            pad_y = contact_y(reach, level)
-
-            # one poly line, whose width can change under the pad between the rows
-            for row in ("n", "p"):
-                finger = column.finger(row)
-                if finger is None:
-                    continue
-                half = finger.length // 2
-                run = element.runs[row]
-                y0, y1 = diff_band(row, finger.width)
-                if row == "n":
-                    gate = (y0 - POLY_END, y1)
-                    field = (y1, pad_y)
-                else:
-                    gate = (y0, y1 + POLY_END)
-                    field = (pad_y, y0)
-                shapes.append(Shape("poly", -half, gate[0], half, gate[1], net, "gate", frozenset({run})))
-                shapes.append(Shape("poly", -half, field[0], half, field[1], net, "field", frozenset({run})))
-                shapes.append(Shape("diff", -half, y0, half, y1, None, f"{row}diff", frozenset({run})))
-                # a wider finger keeps its full width poly.7 past its gate before the strip steps down
-                sides = beside.get((index, row), {})
-                if sides.get("left", finger.width) < finger.width:
-                    shapes.append(Shape("diff", -half - STEP_EXTENSION, y0, -half, y1, None, f"{row}diff",
-                                        frozenset({run})))
-                if sides.get("right", finger.width) < finger.width:
-                    shapes.append(Shape("diff", half, y0, half + STEP_EXTENSION, y1, None, f"{row}diff",
-                                        frozenset({run})))
-
-            shapes.append(Shape("poly", -POLY_PAD_X, pad_y - POLY_PAD_Y, POLY_PAD_X, pad_y + POLY_PAD_Y,
-                                net, "pad"))
-            shapes.append(Shape("licon", -LICON // 2, pad_y - LICON // 2, LICON // 2, pad_y + LICON // 2,
-                                net, "poly"))
-            shapes.extend(gate_li1(index, routes[net], reach, level, taken, li_band(net)))
+            for contact in contacts_of(element.column):
+                shapes.extend(contact_shapes(index, element, contact, routes, taken, beside,
+                                             li_band(contact.net)))
 
         for name, choice, bar, access in choices.get(index, ()):
             shapes.extend(pin_shapes(routes[name], choice, index, bar, access, li_band(name)))
@@ -310,6 +277,47 @@ def element_shapes(elements, routes, choices):
                 shapes.append(Shape("li1", -HALF_LI, y0, HALF_LI, y1, name, "trunk", band=li_band(name)))
         result.append(shapes)
     return result
+
+
+def contact_shapes(index, element, contact, routes, taken, beside, trunk):
+    """A gate contact's shapes: the poly of the fingers it gates, its pad, licon and li1.
+
+    A column on one gate net is one poly line, whose width can change under the pad between
+    the rows. A split-poly column has a pad for each row, lying across the column.
+    """
+    shapes = []
+    net = contact.net
+    level = run_y(routes[net])
+    reach = contact.reach
+    pad_y = contact_y(reach, level)
+    for row in contact.rows:
+        finger = element.column.finger(row)
+        half = finger.length // 2
+        run = element.runs[row]
+        y0, y1 = diff_band(row, finger.width)
+        if row == "n":
+            gate = (y0 - POLY_END, y1)
+            field = (y1, pad_y)
+        else:
+            gate = (y0, y1 + POLY_END)
+            field = (pad_y, y0)
+        shapes.append(Shape("poly", -half, gate[0], half, gate[1], net, "gate", frozenset({run})))
+        shapes.append(Shape("poly", -half, field[0], half, field[1], net, "field", frozenset({run})))
+        shapes.append(Shape("diff", -half, y0, half, y1, None, f"{row}diff", frozenset({run})))
+        # a wider finger keeps its full width poly.7 past its gate before the strip steps down
+        sides = beside.get((index, row), {})
+        if sides.get("left", finger.width) < finger.width:
+            shapes.append(Shape("diff", -half - STEP_EXTENSION, y0, -half, y1, None, f"{row}diff",
+                                frozenset({run})))
+        if sides.get("right", finger.width) < finger.width:
+            shapes.append(Shape("diff", half, y0, half + STEP_EXTENSION, y1, None, f"{row}diff",
+                                frozenset({run})))
+
+    pad_x, pad_half = (SPLIT_PAD_X, SPLIT_PAD_Y) if contact.split else (POLY_PAD_X, POLY_PAD_Y)
+    shapes.append(Shape("poly", -pad_x, pad_y - pad_half, pad_x, pad_y + pad_half, net, "pad"))
+    shapes.append(Shape("licon", -LICON // 2, pad_y - LICON // 2, LICON // 2, pad_y + LICON // 2, net, "poly"))
+    shapes.extend(gate_li1(index, routes[net], reach, level, taken, trunk))
+    return shapes
 
 
 @dataclass

@@ -13,7 +13,7 @@ from itertools import product
 from grapl import place, route
 from grapl.row import CellError, Nets, elements_of, fixed_places, nets_of, outside_of, window
 from grapl.solve import Infeasible, solve
-from grapl.template import contact_range
+from grapl.template import contact_range, split_contacts
 
 # Rounds of placement and routing before the build gives up; a count, so that a rebuild
 # stops at the same place.
@@ -35,6 +35,12 @@ def pairable(p_finger, n_finger):
     return low <= high
 
 
+def splittable(p_finger, n_finger):
+    """A p and an n finger on different gate nets share a split-poly column where both gate
+    contacts fit between them."""
+    return split_contacts(n_finger.width, p_finger.width) is not None
+
+
 def tally(counts, model, solution, proof=None):
     """Add one solve's counts to the cell's totals; with no solution, the counts of an infeasibility proof."""
     total = counts.setdefault(model, {"solves": 0, "infeasible": 0, "z3_calls": 0, "z3_rlimit": 0,
@@ -53,7 +59,7 @@ def tally(counts, model, solution, proof=None):
 
 def place_and_route(sch, ports, budgets, counts, rounds=ROUNDS):
     cell = sch.name
-    info = Nets.of(place.columns(sch, pairable), ports)
+    info = Nets.of(place.columns(sch, pairable, splittable), ports)
 
     # Nogoods only take rows away, so each round's optimum is at least the last one, and z3's
     # proofs below it still hold.
@@ -62,7 +68,7 @@ def place_and_route(sch, ports, budgets, counts, rounds=ROUNDS):
     for _ in range(rounds):
         try:
             placement, placed = place.place(sch, budgets["place"], nogoods=nogoods, pairable=pairable,
-                                            floor=floor, confirm=True)
+                                            floor=floor, confirm=True, splittable=splittable)
         except Infeasible as proof:
             tally(counts, "place", None, proof.counts)
             raise CellError(f"{cell}: no placement routes: {proof} with {len(nogoods)} routing "

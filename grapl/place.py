@@ -47,6 +47,11 @@ class Column:
     def finger(self, row):
         return self.p if row == "p" else self.n
 
+    @property
+    def split(self):
+        """Whether the poly is cut between the rows, the two fingers having different gate nets."""
+        return self.p is not None and self.n is not None and self.p.gate != self.n.gate
+
     def nets(self):
         found = set()
         for finger in (self.p, self.n):
@@ -91,8 +96,16 @@ class Placement:
     max_cut: int = 0
 
 
-def columns(schematic, pairable=None):
-    """Gate columns of a schematic; pairable(p, n) may refuse a p and an n finger one column."""
+def columns(schematic, pairable=None, splittable=None):
+    """Gate columns of a schematic.
+
+    A p and an n finger on one gate net share a column where pairable(p, n) allows. With
+    splittable, the fingers left over are then paired across gate nets into split-poly
+    columns, each p finger with the first free n finger that shares a diffusion net with it
+    and that splittable(p, n) allows, in schematic order. A shared net gives the column one
+    contact column with the same net in both rows, and each such pair saves a column and the
+    breaks that two single-finger columns force.
+    """
     fingers = {"p": [], "n": []}
     for device in schematic.devices:
         for index in range(device.nf):
@@ -111,14 +124,32 @@ def columns(schematic, pairable=None):
 
     # greedy pairing in schematic order: each p finger takes the first free n finger of its gate
     free = list(fingers["n"])
-    result = []
+    partners = {}
     for p_finger in fingers["p"]:
         partner = next((n_finger for n_finger in free if n_finger.gate == p_finger.gate
                         and (pairable is None or pairable(p_finger, n_finger))), None)
+        if partner is not None:
+            free.remove(partner)
+            partners[p_finger] = partner
+
+    # then the single fingers across gate nets
+    if splittable is not None:
+        for p_finger in fingers["p"]:
+            if p_finger in partners:
+                continue
+            partner = next((n_finger for n_finger in free
+                            if {p_finger.left, p_finger.right} & {n_finger.left, n_finger.right}
+                            and splittable(p_finger, n_finger)), None)
+            if partner is not None:
+                free.remove(partner)
+                partners[p_finger] = partner
+
+    result = []
+    for p_finger in fingers["p"]:
+        partner = partners.get(p_finger)
         if partner is None:
             result.append(Column(label(p_finger), p_finger, None))
         else:
-            free.remove(partner)
             result.append(Column(f"{label(p_finger)}/{label(partner)}", p_finger, partner))
     for n_finger in free:
         result.append(Column(label(n_finger), None, n_finger))
@@ -164,6 +195,47 @@ def cut_counts(order):
         right = set().union(*(column.nets() for column in order[cut + 1:]))
         counts.append(len(left & right & nets))
     return counts
+
+
+def trail_cover(fingers):
+    """Least number of trails that use every finger once, in the graph whose nodes are nets and
+    whose edges are the fingers: in each connected part, half its odd-degree nets, or one."""
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    degree = {}
+    for finger in fingers:
+        for net in (finger.left, finger.right):
+            degree[net] = degree.get(net, 0) + 1
+        parent[root(finger.left)] = root(finger.right)
+    odd = {}
+    for net, count in degree.items():
+        odd[root(net)] = odd.get(root(net), 0) + count % 2
+    return sum(max(1, count // 2) for count in odd.values())
+
+
+def break_floor(cells):
+    """A lower bound on the breaks of any row of these columns.
+
+    Neighbours with fingers in different rows always break, so a run without a break holds
+    columns of one kind only (both rows, p alone or n alone), and its fingers form one trail
+    in each row they fill. Each kind therefore needs at least as many runs as the trail cover
+    of its fingers, and the row has one break fewer than runs.
+    """
+    kinds = {"both": [], "p": [], "n": []}
+    for column in cells:
+        kind = "both" if column.p is not None and column.n is not None else ("p" if column.p else "n")
+        kinds[kind].append(column)
+    runs = 0
+    if kinds["both"]:
+        runs += max(trail_cover([c.p for c in kinds["both"]]), trail_cover([c.n for c in kinds["both"]]))
+    runs += trail_cover([c.p for c in kinds["p"]]) if kinds["p"] else 0
+    runs += trail_cover([c.n for c in kinds["n"]]) if kinds["n"] else 0
+    return max(0, runs - 1)
 
 
 def weight_of(cells):
@@ -291,6 +363,9 @@ def model(cell: str, columns, nogoods=()):
             for clause in _nogood_clauses(seen, index_of, successor, flip, at, left, right, count, cell):
                 placement.clause(clause)
 
+    # The floor is implied by the constraints above. Stated, it spares both solvers proving it.
+    placement.linear([(1, broken) for broken in breaks], ">=", break_floor(cells))
+
     weight = weight_of(cells)
     placement.minimize([(weight, broken) for broken in breaks] + [(1, level) for level in levels])
 
@@ -357,7 +432,8 @@ def _nogood_clauses(nogood, index_of, successor, flip, at, left, right, count, c
     return found
 
 
-def place(schematic, budget=DEFAULT_BUDGET, nogoods=(), pairable=None, floor=None, confirm=False):
-    placement, decode = model(schematic.name, columns(schematic, pairable), nogoods)
+def place(schematic, budget=DEFAULT_BUDGET, nogoods=(), pairable=None, floor=None, confirm=False,
+          splittable=None):
+    placement, decode = model(schematic.name, columns(schematic, pairable, splittable), nogoods)
     solution = solve(placement, budget, floor=floor, confirm=confirm)
     return decode(solution), solution

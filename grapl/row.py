@@ -9,7 +9,7 @@ the window enter at its sides.
 from dataclasses import dataclass, field
 
 from grapl import place, route
-from grapl.template import contact_range
+from grapl.template import contact_range, split_contacts
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 
@@ -98,16 +98,28 @@ def elements_of(placement):
     return result
 
 
-def gate_net(column):
-    nets = {finger.gate for finger in (column.p, column.n) if finger is not None}
-    if len(nets) != 1:
-        raise CellError(f"column {column.name} has gates on {sorted(nets)}; split poly is not drawn yet")
-    return nets.pop()
+@dataclass(frozen=True)
+class Contact:
+    """A gate licon of a column: its net, the rows whose fingers it gates, and where it may sit."""
+    net: str
+    rows: tuple
+    reach: tuple  # lowest and highest y of the licon's centre
+    split: bool = False
 
 
-def reach_of(column):
-    """Where the column's gate licon may sit."""
-    return contact_range(column.n.width if column.n else None, column.p.width if column.p else None)
+def contacts_of(column):
+    """The gate contacts of a column: one, or two for a split-poly column (n below, p above)."""
+    if column.split:
+        found = split_contacts(column.n.width, column.p.width)
+        if found is None:
+            raise CellError(f"column {column.name}: its n and p gate contacts do not fit between the rows")
+        n_y, p_y = found
+        return [Contact(column.n.gate, ("n",), (n_y, n_y), True),
+                Contact(column.p.gate, ("p",), (p_y, p_y), True)]
+    rows = tuple(row for row in ("n", "p") if column.finger(row) is not None)
+    gate = column.finger(rows[0]).gate
+    reach = contact_range(column.n.width if column.n else None, column.p.width if column.p else None)
+    return [Contact(gate, rows, reach)]
 
 
 @dataclass
@@ -162,8 +174,8 @@ def nets_of(cell, elements, info, outside=None):
     terminals = {}
     for index, element in enumerate(elements):
         if element.kind == "gate":
-            terminals.setdefault(gate_net(element.column), []).append(
-                route.Terminal(index, "gate", reach_of(element.column)))
+            for contact in contacts_of(element.column):
+                terminals.setdefault(contact.net, []).append(route.Terminal(index, "gate", contact.reach))
         for row, strip in element.strips.items():
             terminals.setdefault(strip.net, []).append(route.Terminal(index, row))
 

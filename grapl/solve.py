@@ -173,7 +173,7 @@ def _rlimit_count(solver, where):
     return statistics.get_key_value("rlimit count")
 
 
-def _solve_z3(model, budget, seed, floor=None, claim=None):
+def _solve_z3(model, budget, seed, floor=None, claim=None, hint=None):
     where = _where(model, "z3")
     # z3 takes rlimit as a 32-bit count
     if budget.z3_rlimit >= 2**32:
@@ -188,7 +188,7 @@ def _solve_z3(model, budget, seed, floor=None, claim=None):
     highest = model.upper_bound()
     state = {"used": 0, "calls": 0, "trace": []}
 
-    def check(limit):
+    def check(limit, given=None):
         remaining = budget.z3_rlimit - state["used"]
         # An rlimit of 0 means no limit to z3, so an empty budget stops here.
         if remaining <= 0:
@@ -196,6 +196,11 @@ def _solve_z3(model, budget, seed, floor=None, claim=None):
         before = _rlimit_count(solver, where)
         solver.push()
         solver.add(bounded(limit))
+        for name, value in (given or {}).items():
+            variable = variables[name]
+            ctx = variable.ctx
+            solver.add(variable == (z3.BoolVal(bool(value), ctx) if model.vars[name].is_bool
+                                    else z3.IntVal(value, ctx)))
         solver.set("rlimit", remaining)
         answer = solver.check()
         state["used"] += _rlimit_count(solver, where) - before
@@ -231,6 +236,13 @@ def _solve_z3(model, budget, seed, floor=None, claim=None):
                 limit = claim
         elif claim - 1 < lowest:
             limit = lowest
+    # Finding a row that meets the claim can cost z3 far more than the proof below it, so z3
+    # first checks the other solver's answer against its own encoding. Where that answer does
+    # not hold in z3, z3 searches on its own, and the caller reports the disagreement.
+    if hint is not None and limit == claim:
+        values = check(limit, hint)
+        if values is not None and model.cost(values) == claim and not model.violations(values):
+            return claim, values, state["calls"], state["used"], state["trace"]
     step = 1
     while True:
         values = check(limit)
@@ -371,7 +383,7 @@ def solve(model: Model, budget: Budget, seed: int = 1, floor: int | None = None,
 
 def _confirmed(model, budget, seed, floor):
     try:
-        cpsat_cost, _, conflicts, branches = _solve_cpsat(model, budget, seed)
+        cpsat_cost, cpsat_values, conflicts, branches = _solve_cpsat(model, budget, seed)
     except Infeasible as proof:
         try:
             cost, _, _, _, _ = _solve_z3(model, budget, seed, floor=floor, claim=INFEASIBLE)
@@ -381,7 +393,8 @@ def _confirmed(model, budget, seed, floor):
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
                          f"cp-sat is infeasible, z3 found cost {cost}") from None
     try:
-        cost, values, calls, used, trace = _solve_z3(model, budget, seed, floor=floor, claim=cpsat_cost)
+        cost, values, calls, used, trace = _solve_z3(model, budget, seed, floor=floor, claim=cpsat_cost,
+                                                     hint=cpsat_values)
     except Infeasible:
         raise SolveError(f"{model.cell}: {model.name}: z3 and cp-sat disagree: "
                          f"z3 is unsat at every bound, cp-sat found cost {cpsat_cost}") from None

@@ -92,6 +92,29 @@ N_CONTACT_CLEAR = max(LICON // 2 + nm(rule("licon.14")), POLY_PAD_Y + nm(rule("p
 P_CONTACT_CLEAR = max(N_CONTACT_CLEAR, LICON // 2 + nm(rule("licon.9")) + nm(rule("psdm.5a")))
 
 
+# A split-poly column gates its n and p fingers from different nets, so it takes two gate
+# contacts one above the other. Their pads lie across the column (licon.8a left and right,
+# licon.8 above and below), which is the shortest pad, and poly.2 keeps them apart.
+SPLIT_PAD_X = LICON // 2 + nm(rule("licon.8a"))
+SPLIT_PAD_Y = LICON // 2 + nm(rule("licon.8"))
+SPLIT_PITCH = 2 * SPLIT_PAD_Y + nm(rule("poly.2"))
+SPLIT_N_CLEAR = max(LICON // 2 + nm(rule("licon.14")), SPLIT_PAD_Y + nm(rule("poly.4")))
+SPLIT_P_CLEAR = max(SPLIT_N_CLEAR, LICON // 2 + nm(rule("licon.9")) + nm(rule("psdm.5a")))
+
+
+def split_contacts(n_width, p_width):
+    """The y of the n and the p gate licon of a split-poly column, or None where they do not fit.
+
+    The n contact sits as low as licon.14 lets it, the p contact as high as licon.9 lets it,
+    and the two need SPLIT_PITCH between them (0.85 um of n and p finger width in all).
+    """
+    n_y = NDIFF_BOTTOM + n_width + SPLIT_N_CLEAR
+    p_y = PDIFF_TOP - p_width - SPLIT_P_CLEAR
+    if p_y - n_y < SPLIT_PITCH:
+        return None
+    return n_y, p_y
+
+
 def diff_band(row, width):
     """The y extent of a finger of this width in its row."""
     if row == "n":

@@ -26,7 +26,7 @@ MACRO gr_ha_1
         RECT 1.525 0.765 1.695 1.695 ;
         RECT 1.525 1.125 1.695 1.455 ;
         RECT 1.525 1.205 1.695 1.695 ;
-        RECT 4.015 1.205 4.345 1.695 ;
+        RECT 4.095 1.125 4.265 1.455 ;
         RECT 4.095 1.205 4.265 1.695 ;
     END
   END B
@@ -69,9 +69,9 @@ MACRO gr_ha_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.255 0.775 1.355 ;
-        RECT 0.605 0.255 0.775 2.295 ;
-        RECT 0.605 1.185 0.775 2.295 ;
+        RECT 0.130 0.255 0.460 2.295 ;
+        RECT 0.210 0.255 0.380 1.015 ;
+        RECT 0.210 0.845 0.380 2.295 ;
     END
   END COUT
   PIN SUM
@@ -79,18 +79,18 @@ MACRO gr_ha_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.095 0.255 6.425 2.295 ;
-        RECT 6.175 0.255 6.345 1.015 ;
-        RECT 6.175 0.845 6.345 2.295 ;
+        RECT 6.125 0.255 6.295 1.015 ;
+        RECT 6.125 0.255 6.295 2.295 ;
+        RECT 6.125 0.845 6.295 2.295 ;
     END
   END SUM
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 6.900 0.085 ;
         RECT 0.000 2.635 6.900 2.805 ;
-        RECT 0.945 1.105 1.115 1.435 ;
-        RECT 1.210 -0.085 1.380 0.595 ;
-        RECT 1.210 1.870 1.380 2.805 ;
+        RECT 0.630 1.185 0.960 1.355 ;
+        RECT 0.975 -0.085 1.145 0.595 ;
+        RECT 0.975 1.870 1.145 2.805 ;
         RECT 1.905 1.185 2.075 2.295 ;
         RECT 2.665 0.255 2.835 1.355 ;
         RECT 2.665 1.870 2.835 2.805 ;
@@ -105,8 +105,8 @@ MACRO gr_ha_1
         RECT 5.755 1.125 5.925 1.455 ;
         RECT 5.755 1.205 5.925 2.295 ;
       LAYER met1 ;
-        RECT 0.885 1.155 1.175 1.385 ;
-        RECT 0.945 1.200 3.735 1.340 ;
+        RECT 0.650 1.155 0.940 1.385 ;
+        RECT 0.710 1.200 3.735 1.340 ;
         RECT 1.465 1.495 1.755 1.725 ;
         RECT 1.525 1.540 4.265 1.680 ;
         RECT 1.845 1.155 2.135 1.385 ;

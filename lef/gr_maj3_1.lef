@@ -14,8 +14,8 @@ MACRO gr_maj3_1
     PORT
       LAYER li1 ;
         RECT 1.950 0.425 2.280 1.015 ;
-        RECT 1.950 0.845 2.280 1.015 ;
-        RECT 4.050 0.845 4.380 1.015 ;
+        RECT 2.030 0.765 2.200 1.095 ;
+        RECT 3.520 0.845 3.850 1.015 ;
     END
   END A
   PIN B
@@ -23,9 +23,9 @@ MACRO gr_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.365 0.765 1.695 1.355 ;
-        RECT 1.365 1.185 1.695 1.355 ;
-        RECT 3.520 1.185 3.850 1.355 ;
+        RECT 1.445 1.185 1.775 1.355 ;
+        RECT 1.525 0.765 1.695 1.355 ;
+        RECT 4.050 1.185 4.380 1.355 ;
     END
   END B
   PIN C
@@ -77,19 +77,19 @@ MACRO gr_maj3_1
     PORT
       LAYER li1 ;
         RECT 0.130 0.255 0.460 2.295 ;
-        RECT 0.210 0.255 0.380 1.355 ;
-        RECT 0.210 1.185 0.380 2.295 ;
+        RECT 0.210 0.255 0.380 1.015 ;
+        RECT 0.210 0.845 0.380 2.295 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 2.635 5.060 2.805 ;
-        RECT 0.630 1.125 0.800 1.455 ;
-        RECT 0.630 1.205 0.800 1.695 ;
-        RECT 0.630 1.525 2.620 1.695 ;
-        RECT 0.895 -0.085 1.065 0.595 ;
-        RECT 0.895 1.870 1.065 2.805 ;
+        RECT 0.630 1.205 0.960 1.695 ;
+        RECT 0.710 1.205 0.880 1.695 ;
+        RECT 0.710 1.525 2.620 1.695 ;
+        RECT 0.975 -0.085 1.145 0.595 ;
+        RECT 0.975 1.870 1.145 2.805 ;
         RECT 2.450 0.255 2.620 1.695 ;
         RECT 2.450 1.525 2.620 2.295 ;
         RECT 3.335 0.255 3.505 0.595 ;
@@ -100,14 +100,14 @@ MACRO gr_maj3_1
         RECT 4.395 0.255 4.565 0.595 ;
         RECT 4.395 1.525 4.565 2.295 ;
       LAYER met1 ;
-        RECT 1.385 1.155 1.675 1.385 ;
-        RECT 1.445 1.200 3.770 1.340 ;
+        RECT 1.465 1.155 1.755 1.385 ;
+        RECT 1.525 1.200 4.300 1.340 ;
         RECT 1.970 0.815 2.260 1.045 ;
-        RECT 2.030 0.860 4.300 1.000 ;
+        RECT 2.030 0.860 3.770 1.000 ;
         RECT 3.275 0.395 3.565 0.625 ;
         RECT 3.335 0.440 4.565 0.580 ;
-        RECT 3.540 1.155 3.830 1.385 ;
-        RECT 4.070 0.815 4.360 1.045 ;
+        RECT 3.540 0.815 3.830 1.045 ;
+        RECT 4.070 1.155 4.360 1.385 ;
         RECT 4.335 0.395 4.625 0.625 ;
   END
 END gr_maj3_1

@@ -6,7 +6,7 @@ import pytest
 
 from grapl import cell, function, lef
 from grapl.build import BUDGETS
-from grapl.template import HEIGHT, MCON_HALF, PIN_GRID_Y, RAIL_OFFSET, SITE, width_limit
+from grapl.template import HEIGHT, MCON_HALF, PIN_GRID_Y, RAIL_OFFSET, SITE, split_contacts, width_limit
 
 CASES = Path(__file__).parent / "cases" / "cells"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -143,3 +143,43 @@ def test_library_cells_build(name):
 def test_finger_widths_just_inside_and_just_past_each_limit(row, inside, outside, limit):
     assert width_limit(row, inside) is None
     assert limit in width_limit(row, outside)
+
+
+def test_a_split_column_has_a_gate_contact_for_each_row():
+    layout = cell.generate(CASES / "split_pass.spice", BUDGETS)
+    # gate licons are those off diffusion; the split column's lie one above the other
+    diffusion = layout.drawing.on("diff")
+    gate_licons = [box for box in layout.drawing.on("licon")
+                   if not any(d.x0 < box.x1 and box.x0 < d.x1 and d.y0 < box.y1 and box.y0 < d.y1 for d in diffusion)]
+    by_net = {box.net: box for box in gate_licons}
+    lower, upper = by_net["S"], by_net["T"]
+    assert lower.x0 == upper.x0
+    # 0.42 um fingers: licon.14 over the nfet, licon.9 with psd.5a under the pfet
+    assert ((lower.y0 + lower.y1) // 2, (upper.y0 + upper.y1) // 2) == (930, 1420)
+    pads = sorted((box for box in layout.drawing.on("poly") if box.net in ("S", "T") and box.x1 - box.x0 == 330),
+                  key=lambda box: box.y0)
+    assert [(pad.net, pad.y1 - pad.y0) for pad in pads] == [("S", 270), ("T", 270)]
+    # 0.49 um between the licons leaves 0.22 um of field between the pads, over poly.2's 0.21
+    assert pads[1].y0 - pads[0].y1 == 220
+
+
+@pytest.mark.parametrize("n_width, p_width, fits", [
+    (420, 430, True), (420, 435, False), (430, 420, True), (435, 420, False)])
+def test_split_contacts_fit_up_to_0_85_um_of_finger_width(n_width, p_width, fits):
+    assert (split_contacts(n_width, p_width) is not None) == fits
+
+
+def test_a_split_column_that_cannot_hold_its_contacts_is_refused():
+    from grapl.place import Column, Finger
+    from grapl.row import CellError as RowError, contacts_of
+    column = Column("XP1/XN1", Finger("XP1", "T", "A", "y", 0, 550, 150), Finger("XN1", "S", "A", "y", 0, 420, 250))
+    with pytest.raises(RowError, match="column XP1/XN1: its n and p gate contacts do not fit between the rows"):
+        contacts_of(column)
+
+
+@pytest.mark.xfail(reason="listed miss: a DPL XOR with two split-poly columns does not route in 10 rounds; "
+                          "each split column fills all three li1 tracks", raises=cell.CellError, strict=True)
+def test_a_dpl_xor_with_two_split_columns_routes():
+    from grapl import joint, schematic
+    sch = schematic.read(CASES / "dpl_xor2.spice")
+    joint.place_and_route(sch, ["A", "B", "X"], BUDGETS, {}, rounds=10)

@@ -53,8 +53,9 @@ def test_counts_are_those_of_separate_solves(xor2, model):
     assert summed["solves"] == len(found[model]) and summed["infeasible"] == 0
 
 
-# Without met1 over the rows, the first row of gr_xor2_1 cannot be routed; the generator must
-# refuse it with a nogood and draw a later one. Without any met1, no row routes at all.
+# Without met1 over the rows or on the top channel track, the first rows of gr_xor2_1 cannot be
+# routed; the generator must refuse each with a nogood and draw a later one. Without any met1,
+# no row routes at all.
 
 def without(kind):
     real = route.options
@@ -62,7 +63,7 @@ def without(kind):
     def options(net, fixed=frozenset()):
         found = real(net, fixed)
         if kind == "rows":
-            return [option for option in found if option.row is None]
+            return [option for option in found if option.row is None and not (option.jumper and option.track == 2)]
         return [option for option in found if not option.jumper]
     return options
 
@@ -72,12 +73,12 @@ def test_a_refused_row_becomes_a_nogood(monkeypatch):
                            pairable=joint.pairable, confirm=True)
     monkeypatch.setattr(route, "options", without("rows"))
     layout = cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS)
-    assert layout.rounds == 2 and layout.nogoods == 1
+    assert layout.rounds >= 2 and layout.nogoods == layout.rounds - 1
     assert (layout.placement.order, layout.placement.p, layout.placement.n) != (first.order, first.p, first.n)
     assert layout.placement.cost >= first.cost
-    assert layout.solves["place"]["solves"] == 2 and layout.solves["place"]["infeasible"] == 0
-    # the whole row's proof and at least the window's
-    assert layout.solves["route"]["infeasible"] >= 2 and layout.solves["route"]["solves"] >= 1
+    assert layout.solves["place"]["solves"] == layout.rounds and layout.solves["place"]["infeasible"] == 0
+    # each refused row's proof and at least its window's
+    assert layout.solves["route"]["infeasible"] >= 2 * layout.nogoods and layout.solves["route"]["solves"] >= 1
     assert layout.solves["compact"]["solves"] == 2
 
 
@@ -88,15 +89,16 @@ def test_a_cell_no_row_routes_fails_on_the_last_unsat_placement(monkeypatch):
         cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS)
 
 
-@pytest.mark.parametrize("rounds", [1, 2])
-def test_the_rounds_are_a_count(monkeypatch, rounds):
-    # the row restricted as above routes at its second placement
+# the row restricted as above routes at its fourth placement
+@pytest.mark.parametrize("rounds, routes", [(1, False), (3, False), (4, True)])
+def test_the_rounds_are_a_count(monkeypatch, rounds, routes):
     monkeypatch.setattr(route, "options", without("rows"))
     sch = schematic.read(CELLS / "gr_xor2_1.spice")
     counts = {}
-    if rounds == 1:
-        with pytest.raises(cell.CellError, match="^gr_xor2_1: budget of 1 placement rounds spent with 1 routing nogoods$"):
+    if not routes:
+        with pytest.raises(cell.CellError, match=f"^gr_xor2_1: budget of {rounds} placement rounds spent "
+                                                 f"with {rounds} routing nogoods$"):
             joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)
     else:
         answer = joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)
-        assert len(answer.nogoods) == 1
+        assert len(answer.nogoods) == rounds - 1

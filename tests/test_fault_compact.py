@@ -1,38 +1,14 @@
 # The compaction fault applies to a copy of the package and changes the cell it draws.
 
-import json
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from fault_copy import clean_and_patched, draw
+
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "compact_licon_gate.patch"
 CELL = "gr_xor2_1"
-
-DRAW = f"""
-import json
-from grapl import cell
-from grapl.build import BUDGETS
-layout = cell.generate("cells/{CELL}.spice", BUDGETS)
-print(json.dumps([[b.layer, b.x0, b.y0, b.x1, b.y1] for b in layout.drawing.rects]))
-"""
-
-
-def copy_package(folder):
-    shutil.copytree(ROOT / "grapl", folder / "grapl", ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / f"{CELL}.spice", folder / "cells")
-    return folder
-
-
-def draw(folder):
-    done = subprocess.run([sys.executable, "-c", DRAW], cwd=folder, capture_output=True, text=True,
-                          env={"PYTHONPATH": str(folder), "PATH": "/usr/bin:/bin"})
-    assert done.returncode == 0, done.stderr
-    return [tuple(box) for box in json.loads(done.stdout)]
 
 
 def overlaps(a, b):
@@ -41,12 +17,8 @@ def overlaps(a, b):
 
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    clean = copy_package(tmp_path_factory.mktemp("clean"))
-    faulty = copy_package(tmp_path_factory.mktemp("faulty"))
-    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(PATCH)], cwd=faulty,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return draw(clean), draw(faulty)
+    # boxes compare by layer and place alone
+    return [[box[:5] for box in draw(folder, CELL)] for folder in clean_and_patched(tmp_path_factory, PATCH)]
 
 
 def test_patch_says_it_is_a_test_bug():

@@ -14,10 +14,10 @@ CELLS = Path(__file__).parent.parent / "cells"
 
 @pytest.fixture()
 def refused_row(monkeypatch):
-    # without met1 over the rows, the first row of gr_xor2_1 does not route
+    # without met1 over the rows or on the top channel track, the first row of gr_xor2_1 does not route
     real = route.options
     monkeypatch.setattr(route, "options", lambda net, fixed=frozenset(): [
-        option for option in real(net, fixed) if option.row is None])
+        option for option in real(net, fixed) if option.row is None and not (option.jumper and option.track == 2)])
     sch = schematic.read(CELLS / "gr_xor2_1.spice")
     ports = [port for port in sch.ports if port not in cell.RAILS.values() and port not in cell.WELLS]
     placement, _ = place.place(sch, BUDGETS["place"], pairable=joint.pairable, confirm=True)

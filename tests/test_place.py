@@ -278,3 +278,81 @@ def test_nogood_clauses_leave_out_exactly_the_rows_covered(name):
         kept += allowed
         left_out += covered
     assert kept and left_out
+
+
+def dpl_pair():
+    # two pass pairs of a DPL XNOR: the nfets gated by A and a_n, the pfets by B and b_n
+    return cell("gr_dpl_t",
+                ("XMP1", "xn", "B", "a_n"), ("XMP2", "xn", "b_n", "A"),
+                ("XMN1", "xn", "A", "B"), ("XMN2", "xn", "a_n", "b_n"))
+
+
+def test_split_columns_pair_fingers_that_share_a_diffusion_net():
+    assert [column.name for column in columns(dpl_pair())] == ["XMP1", "XMP2", "XMN1", "XMN2"]
+    found = columns(dpl_pair(), splittable=lambda p, n: True)
+    assert [column.name for column in found] == ["XMP1/XMN1", "XMP2/XMN2"]
+    assert all(column.split for column in found)
+    assert (found[0].p.gate, found[0].n.gate) == ("B", "A")
+
+
+def test_split_columns_need_a_shared_net_and_room():
+    # XMN2's nets are apart from XMP1's, so XMP1 takes nothing
+    apart = cell("gr_apart_t", ("XMP1", "y", "B", "VPWR"), ("XMN2", "z", "a_n", "VGND"))
+    assert [column.name for column in columns(apart, splittable=lambda p, n: True)] == ["XMP1", "XMN2"]
+    refused = columns(dpl_pair(), splittable=lambda p, n: p.device != "XMP1")
+    assert [column.name for column in refused] == ["XMP1", "XMP2/XMN1", "XMN2"]
+
+
+def test_a_gate_pair_comes_before_a_split_pair():
+    found = columns(cell("gr_t", ("XMP1", "y", "A", "VPWR"), ("XMN1", "y", "B", "VGND"), ("XMN2", "y", "A", "VGND")),
+                    splittable=lambda p, n: True)
+    assert [(column.name, column.split) for column in found] == [("XMP1/XMN2", False), ("XMN1", False)]
+
+
+def fingers(*edges):
+    return [Finger(f"X{index}", "g", left, right) for index, (left, right) in enumerate(edges)]
+
+
+@pytest.mark.parametrize("edges, cover", [
+    ((("a", "b"),), 1),
+    ((("a", "b"), ("b", "c")), 1),
+    ((("a", "b"), ("b", "c"), ("b", "d")), 2),  # a, c, d and b are odd
+    ((("a", "b"), ("c", "d")), 2),  # two parts
+    ((("a", "b"), ("b", "a")), 1),  # a cycle
+    ((("a", "b"), ("b", "c"), ("b", "d"), ("b", "e")), 2),  # b is even
+])
+def test_trail_cover(edges, cover):
+    assert placing.trail_cover(fingers(*edges)) == cover
+    assert placing.trail_cover(fingers(*reversed(edges))) == cover
+
+
+def test_break_floor_counts_the_kinds_of_column():
+    p_only = Column("p", Finger("XMP1", "A", "VPWR", "y"), None)
+    n_only = Column("n", None, Finger("XMN1", "B", "VGND", "z"))
+    both = Column("b", Finger("XMP2", "C", "VPWR", "w"), Finger("XMN2", "C", "VGND", "w"))
+    assert placing.break_floor([both]) == 0
+    assert placing.break_floor([p_only, n_only]) == 1
+    assert placing.break_floor([p_only, both, n_only]) == 2
+    assert placing.break_floor([n_only, both, p_only]) == 2
+
+
+@pytest.mark.parametrize("name", ["nand3", "dpl_pair"])
+def test_break_floor_is_never_above_the_optimum(name):
+    schematic = nand3() if name == "nand3" else dpl_pair()
+    found = columns(schematic, splittable=lambda p, n: True)
+    placement, _ = place(schematic, Budget(z3_rlimit=5_000_000, cpsat_conflicts=10_000),
+                         splittable=lambda p, n: True)
+    assert placing.break_floor(found) <= len(placement.breaks)
+
+
+@pytest.mark.xfail(reason="listed miss: CP-SAT does not prove the DPL adder's placement within 60,000 "
+                          "conflicts while the widest cut is the tie-break (design review, row B12)",
+                   raises=SolveError, strict=True)
+def test_dpl_adder_within_budget():
+    from grapl import joint
+    schematic = read(ROOT / "cells" / "gr_fa_dpl_1.spice")
+    found = columns(schematic, joint.pairable, joint.splittable)
+    assert len(found) == 15 and sum(column.split for column in found) == 4
+    placement, solution = place(schematic, DEFAULT_BUDGET, pairable=joint.pairable, splittable=joint.splittable,
+                                confirm=True)
+    assert len(placement.breaks) >= placing.break_floor(found)

@@ -277,14 +277,14 @@ def xor(vector):
     return (vector & 1) ^ (vector >> 1 & 1)
 
 
-def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
+def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks, probe=None):
     """Analysis of an ideal XOR whose output moves linearly, step i with delays[i] and a half
     transition of moves[i] (never, where the delay is None), and vector v settling at levels[v]
-    with body leakage leaks[v]."""
+    with body leakage leaks[v]. The inner node nor holds probe[k] through the k-th hold."""
     cell = run.CELLS["gr_xor2_1"]
     corner = run.CORNERS["tt_025C_0v50"]
     hold, ramp = 4e-6, corner.ramp
-    times, a, b, x, current = [], [], [], [], []
+    times, a, b, x, current, inner = [], [], [], [], [], []
 
     def add(when, vector, out, draw=0.0):
         times.append(when)
@@ -292,6 +292,7 @@ def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
         b.append((vector >> 1 & 1) * VDD)
         x.append(out)
         current.append(1e-12 + draw)
+        inner.append(probe[min(int(when / hold + 1e-9), len(sequence)) - 1] if probe and when > 0 else 0.0)
 
     level = 0.0
     add(0.0, 0, level)
@@ -314,7 +315,7 @@ def xor_analysis(tmp_path, sequence, delays, moves, levels, leaks):
     add(len(sequence) * hold, 0, level)
 
     path = tmp_path / "wave.txt"
-    rows = list(zip(times, a, b, x, current, [0.0] * len(times)))
+    rows = list(zip(times, a, b, x, current, inner))
     write_wave(path, ["time", "v(a)", "v(b)", "v(x)", "ivpwr", "v(xdut.nor)"], rows)
     values = {}
     for vector in range(4):
@@ -727,3 +728,15 @@ def test_second_check_needs_settled_levels_and_every_state():
         run.second_check(second_bench(), char, ("A", "B"))
     with pytest.raises(MeasureError, match="no worst slew"):
         run.second_check(second_bench(slew=None), second_char(), ("A", "B"))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_probe_distance_is_the_worst_hold(tmp_path, reverse):
+    # each hold of nor ends at its own level; the worst is 7 mV off a rail, at neither end
+    sequence, delays, moves, levels, leaks = synthetic_orders(reverse)
+    held = [1e-3, VDD - 2e-3, 0.5e-3, 7e-3, VDD - 3e-3, 2e-3, VDD - 1e-3, 4e-3, VDD - 0.2e-3]
+    held = held[:len(sequence)]
+    if reverse:
+        held = held[::-1]
+    result = xor_analysis(tmp_path, sequence, delays, moves, levels, leaks, probe=held)
+    assert result["probe_distance"]["nor"] == pytest.approx(7e-3, abs=1e-9)

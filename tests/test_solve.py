@@ -333,3 +333,30 @@ def test_confirmed_infeasible_needs_both_proofs(monkeypatch):
 def test_confirmed_solve_keeps_its_budget():
     with pytest.raises(SolveError, match=r"^gr_test: place: z3: budget of 1 rlimit spent at bound 0$"):
         solve(pigeons(6), Budget(z3_rlimit=1, cpsat_conflicts=100_000), confirm=True)
+
+
+def two_rows_model():
+    # two ways to reach the optimum of 2: a and b, or c alone with its weight
+    model = Model("gr_test", "place")
+    a, b, c = model.bool("a"), model.bool("b"), model.bool("c")
+    model.clause([a, c])
+    model.clause([b, c])
+    model.minimize([(1, a), (1, b), (2, c)])
+    return model
+
+
+@pytest.mark.parametrize("hint", [{"a": 1, "b": 1, "c": 0}, {"a": 0, "b": 0, "c": 1}])
+def test_z3_takes_the_cpsat_row_it_confirms(monkeypatch, hint):
+    monkeypatch.setattr(solving, "_solve_cpsat", lambda model, budget, seed: (2, dict(hint), 0, 0))
+    solution = solve(two_rows_model(), PLENTY, confirm=True)
+    assert solution.cost == 2 and solution.values == hint
+    assert solution.trace == [(1, "unsat"), (2, "sat")] and solution.z3_calls == 2
+
+
+@pytest.mark.parametrize("hint", [{"a": 0, "b": 1, "c": 0}, {"a": 1, "b": 1, "c": 1}])
+def test_a_hint_z3_refuses_leaves_z3_its_own_search(monkeypatch, hint):
+    # the first breaks a clause, the second costs 4
+    monkeypatch.setattr(solving, "_solve_cpsat", lambda model, budget, seed: (2, dict(hint), 0, 0))
+    solution = solve(two_rows_model(), PLENTY, confirm=True)
+    assert solution.cost == 2 and solution.values != hint
+    assert solution.trace[-1] == (2, "sat") and solution.z3_calls == 3

@@ -36,9 +36,9 @@ module gr_maj3_1 (
     // ns: min is the least entry of the grapl__tt_025C_0v50 table and typ its middle grid point,
     // max the middle grid point of the grapl__ss_n40C_0v50 table
     specify
-        (A => X) = (222.362:384.333:29633.6, 233.875:375.145:31568.3);
-        (B => X) = (225.414:387.701:29628.3, 240.754:382.093:32452.3);
-        (C => X) = (200.796:356.192:28219.4, 219.499:350.505:29536.6);
+        (A => X) = (222.108:383.854:29659.5, 234.396:375.389:31552.8);
+        (B => X) = (225.225:387.478:29678, 240.424:381.664:32367.1);
+        (C => X) = (200.59:355.591:28243.4, 218.572:349.305:29410.4);
     endspecify
 endmodule
 `endcelldefine

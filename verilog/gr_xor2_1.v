@@ -34,8 +34,8 @@ module gr_xor2_1 (
     // ns: min is the least entry of the grapl__tt_025C_0v50 table and typ its middle grid point,
     // max the middle grid point of the grapl__ss_n40C_0v50 table
     specify
-        (A => X) = (228.009:540.059:52233.6, 275.285:477.871:43314.3);
-        (B => X) = (227.199:538.667:52548.5, 248.977:459.003:39830.3);
+        (A => X) = (198.271:505.805:49275.2, 231.689:458.539:38639.6);
+        (B => X) = (201.651:507.888:49750.2, 216.591:439.37:36308.1);
     endspecify
 endmodule
 `endcelldefine

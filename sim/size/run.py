@@ -111,6 +111,8 @@ def candidate(name, base, hold, probes):
     return Cell(name, base, f"{CANDIDATES}/{name}.spice", base, hold, probes)
 
 
+DPL_PROBES = ("x", "x_n", "sumb", "coutb")
+
 CELLS = {cell.name: cell for cell in (
     Cell("gr_xor2_1", "gr_xor2_1", "cells/gr_xor2_1.spice", "gr_xor2_1", OUR_HOLD, ("nor",)),
     candidate("gr_xor2_1_12t", "gr_xor2_1", OUR_HOLD, ("a_n", "b_n")),
@@ -127,13 +129,23 @@ CELLS = {cell.name: cell for cell in (
     candidate("gr_fa_1_carry", "gr_fa_1", ADDER_HOLD, ("coutb", "sumb")),
     candidate("gr_fa_1_carry2", "gr_fa_1", ADDER_HOLD, ("coutb", "sumb")),
     candidate("gr_fa_1_pull", "gr_fa_1", ADDER_HOLD, ("coutb", "sumb")),
+    Cell("gr_fa_dpl_1", "gr_fa_dpl_1", "cells/gr_fa_dpl_1.spice", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_first", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_ppass2", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_ppass2x", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_inv", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_in", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_in_ppass2", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_in_ppass2x", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_inv55", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
+    candidate("gr_fa_dpl_1_in55", "gr_fa_dpl_1", ADDER_HOLD, DPL_PROBES),
     Cell("kit_xor2_1", "sky130_fd_sc_hd__xor2_1", KIT_SPICE, "gr_xor2_1", KIT_HOLD),
     Cell("kit_maj3_1", "sky130_fd_sc_hd__maj3_1", KIT_SPICE, "gr_maj3_1", KIT_HOLD),
     Cell("kit_ha_1", "sky130_fd_sc_hd__ha_1", KIT_SPICE, "gr_ha_1", KIT_HOLD),
     Cell("kit_fa_1", "sky130_fd_sc_hd__fa_1", KIT_SPICE, "gr_fa_1", KIT_HOLD),
 )}
 
-PRODUCT = ("gr_xor2_1", "gr_maj3_1", "gr_ha_1", "gr_fa_1")
+PRODUCT = ("gr_xor2_1", "gr_maj3_1", "gr_ha_1", "gr_fa_1", "gr_fa_dpl_1")
 
 # the runs that the datasheets quote, by cell family
 GROUPS = {
@@ -142,6 +154,9 @@ GROUPS = {
     "ha": ["gr_ha_1", "gr_ha_1_16t", "gr_ha_1_14t_nor", "kit_ha_1"],
     "fa": ["gr_fa_1", "gr_fa_1_today", "gr_fa_1_inv", "gr_fa_1_stack", "gr_fa_1_carry",
            "gr_fa_1_carry2", "gr_fa_1_pull", "kit_fa_1"],
+    "dpl": ["gr_fa_dpl_1", "gr_fa_dpl_1_first", "gr_fa_dpl_1_ppass2", "gr_fa_dpl_1_ppass2x",
+            "gr_fa_dpl_1_inv", "gr_fa_dpl_1_inv55", "gr_fa_dpl_1_in", "gr_fa_dpl_1_in55",
+            "gr_fa_dpl_1_in_ppass2", "gr_fa_dpl_1_in_ppass2x", "kit_fa_1"],
 }
 
 
@@ -334,6 +349,14 @@ def analyse(cell, corner, sequence, hold, values, wave_path):
     for output in cell.outputs:
         wave[output] = raw[f"v({output.lower()})"]
 
+    # internal nodes at the end of every hold
+    for row in level_rows:
+        row["probes"] = {probe: [] for probe in cell.probes}
+    for index, vector in enumerate(sequence):
+        for probe in cell.probes:
+            settled = sizing.sample(raw["time"], raw[f"v(xdut.{probe})"], (index + 1) * hold)
+            level_rows[vector]["probes"][probe].append(settled)
+
     arcs, held, edges = [], [], []
     for index in range(1, len(sequence)):
         before, after = sequence[index - 1], sequence[index]
@@ -386,6 +409,8 @@ def analyse(cell, corner, sequence, hold, values, wave_path):
         "hold": hold,
         "levels": level_rows,
         "levels_ok": all(row["ok"] for row in level_rows),
+        "probe_distance": {probe: max(min(value, vdd - value) for row in level_rows
+                                      for value in row["probes"][probe]) for probe in cell.probes},
         "level_margin": min(row["margin"] for row in level_rows),
         "highest_low": max(lows),
         "lowest_high": min(highs),
@@ -827,7 +852,11 @@ def main():
                       f"E {arc['energy'] * 1e15:6.2f} fJ  settled {arc['settled']:.4f} V")
             for row in result["levels"]:
                 levels = "  ".join(f"{output} {value:.5f} V" for output, value in row["outputs"].items())
-                print(f"  state {row['vector']}  {levels}  leakage {row['leakage'] * 1e15:.1f} fW")
+                probes = "".join(f"  {probe} {min(values):.5f}..{max(values):.5f} V"
+                                 for probe, values in row["probes"].items())
+                print(f"  state {row['vector']}  {levels}  leakage {row['leakage'] * 1e15:.1f} fW{probes}")
+            for probe, distance in result["probe_distance"].items():
+                print(f"  {probe} settles at most {distance * 1e3:.2f} mV from its nearer rail")
 
     report = {"results": results}
     if args.hand:

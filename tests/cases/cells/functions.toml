@@ -32,3 +32,13 @@ outputs = { Y = "!A" }
 [inv_wide]
 inputs = ["A"]
 outputs = { Y = "!A" }
+
+[dpl_xor2]
+inputs = ["A", "B"]
+outputs = { X = "A^B" }
+
+# Z follows !A while the pass pair conducts (S = 1 or T = 0) and holds otherwise; the function
+# below, with a low A taken as held, serves only to give the pins their directions
+[split_pass]
+inputs = ["A", "S", "T"]
+outputs = { Z = "!(A&(S|!T))" }

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the primitives (build/prim) and the cells (build/gds, build/mag, build/lef), extracts the cells with `signoff extract` (build/extracted), characterises them at both corners (build/char) and writes their Liberty and Verilog views (build/lib, build/verilog). It makes a Python venv in `.venv` from `pyproject.toml` on its first run. `make test` runs the unit tests, then the same steps, then a whole `signoff run` of `signoff/primitives.toml` and of `signoff/grapl.toml`, and writes each stage's time to build/stage-times.txt. `make views` copies the built LEF, Liberty and Verilog over the committed ones after a change that moves them.
+`make` builds the primitives (build/prim) and the cells (build/gds, build/mag, build/lef), extracts the cells with `signoff extract` (build/extracted), characterises them at both corners (build/char) and writes their Liberty and Verilog views (build/lib, build/verilog). It makes a Python venv in `.venv` from `pyproject.toml` on its first run. `make test` runs the unit tests, then the same steps, then a whole `signoff run` of `signoff/central.toml`, which judges the five central cells first and stops the test there if it fails, then of `signoff/primitives.toml` and of `signoff/grapl.toml`, and writes each stage's time to build/stage-times.txt. `make views` copies the built LEF, Liberty and Verilog over the committed ones after a change that moves them.
 
 The tools come from the machine: Magic, Netgen, KLayout, ngspice and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and the items there are not signed off.
 
@@ -21,14 +21,14 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 
 | cell | function | devices | size (um) | kit cell (um) |
 | --- | --- | --- | --- | --- |
-| gr_xor2_1 | X = A ^ B | 10 | 4.60 x 2.72 | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
+| gr_xor2_1 | X = A ^ B | 10 | 4.14 x 2.72 | sky130_fd_sc_hd__xor2_1, 3.22 x 2.72 |
 | gr_maj3_1 | X = AB + BC + CA | 12 | 5.06 x 2.72 | sky130_fd_sc_hd__maj3_1, 3.68 x 2.72 |
 | gr_ha_1 | COUT = AB, SUM = A ^ B | 14 | 6.90 x 2.72 | sky130_fd_sc_hd__ha_1, 4.60 x 2.72 |
-| gr_fa_1 | COUT = AB + BC + CA (C = CIN), SUM = A ^ B ^ CIN | 28 | 10.58 x 2.72 | sky130_fd_sc_hd__fa_1, 7.36 x 2.72 |
+| gr_fa_1 | COUT = AB + BC + CA (C = CIN), SUM = A ^ B ^ CIN | 28 | 10.12 x 2.72 | sky130_fd_sc_hd__fa_1, 7.36 x 2.72 |
 
-The sizes are those of `make cells` on 2026-12-20. Our cells are 1.38 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V.
+The sizes are those of `make cells` on 2026-12-20. Our cells are 1.29 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V.
 
-The other cells of the specification (gr_fa_dpl_1, gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed block and the study are not built yet. Each has its row in `signoff/pending`.
+gr_fa_dpl_1, the double pass-transistor adder, has its schematic and sizing (cells/gr_fa_dpl_1.spice, doc/cells/gr_fa_dpl_1.md) but no layout yet, because the generator cannot route it (doc/design_review.rst, row B13). The other cells of the specification (gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed blocks and the study are not built yet. Each has its rows in `signoff/pending`.
 
 ## Layout
 

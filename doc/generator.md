@@ -2,7 +2,9 @@
 
 A grapl cell is drawn from its schematic in four steps. Placement orders the transistors into gate columns, routing gives every net a run in the channel between the rows or in met1, compaction fixes the x of every column on the 0.005 um grid, and assembly draws the result on the row template. Placement and routing are asked as one question: the placement model takes every routing proof as a constraint, so the row drawn is the cheapest one that routes. Every model is built once as a solver-neutral description (grapl/model.py) and solved by z3 and by CP-SAT, on one thread with seed 1 and a budget of counts (z3 rlimit, CP-SAT conflicts). The two optimal costs must agree, and the layout is drawn from the z3 solution. An unsat answer at the last bound, an unknown answer, a spent budget or a disagreement stops the build with an error that names the cell, the model and the solver, and a rebuild writes the same bytes.
 
-In the generator CP-SAT answers first and z3 confirms its optimum c from both sides: unsat at c - 1 and sat at c (`solve(..., confirm=True)`). That is the same pair of answers that ends z3's own rising search, and it takes two calls where the search took ten or more. A claim z3 cannot confirm is a disagreement.
+In the generator CP-SAT answers first and z3 confirms its optimum c from both sides: unsat at c - 1 and sat at c (`solve(..., confirm=True)`). That is the same pair of answers that ends z3's own rising search, and it takes two calls where the search took ten or more. For the sat side z3 first checks CP-SAT's own solution against z3's encoding of the model, and the layout is drawn from that solution once z3 accepts it. Finding a row of its own cost z3 far more than the proof below it. Where z3 refuses the solution, it searches on its own, and a claim it cannot confirm is a disagreement.
+
+Since this change (2026-12-20) the drawn row is CP-SAT's. Every library cell was redrawn, at the same costs, and two came out narrower (Width, below).
 
 ## Row template
 
@@ -42,6 +44,19 @@ A finger must fit its row, or the build stops with an error that names the cell,
 
 Neighbouring fingers of different widths may share a strip. The strip steps down at the narrower width, the wider finger keeps 0.25 um of full-width diffusion past its gate (poly.7), and the narrower gate keeps 0.075 um from the wider diffusion where its poly leaves its own (poly.4), so the two gates stand at least 0.325 um apart. Compaction sees the wider finger's full-width tail as a diffusion shape of its column, and the narrower gate's poly beyond its own diffusion as field poly that poly.4 holds off it. Only Magic's deck checks the step, and tests/cases/cells/nand2_mixed.spice (0.42 and 0.55 um pull-ups on one strip) passes it in tests/cases/cells/generator.toml.
 
+## Split-poly columns
+
+An n finger and a p finger on different gate nets may share one column, with the poly cut between the rows. The generator pairs them after the fingers that share a gate: in schematic order, each p finger left over takes the first n finger left over that has a diffusion net in common with it and whose contacts fit. A pair saves a column, and the breaks that two single-finger columns force on their empty rows.
+
+Such a column needs two gate contacts one above the other. Their poly pads lie across the column, 0.33 um wide (licon.8a left and right) and 0.27 um tall (licon.8 above and below), which is the shortest pad, so the two licons need 0.48 um between them (poly.2 between the pads). The n contact sits as low as licon.14 lets it and the p contact as high as licon.9 with psd.5a lets it:
+
+| fingers (n, p) | n licon | p licon | room |
+| --- | --- | --- | --- |
+| 0.42, 0.42 um | 0.93 um | 1.42 um | 0.49 um |
+| 0.42, 0.43 um | 0.93 um | 1.41 um | 0.48 um |
+
+The n and p finger widths may therefore add up to 0.85 um at most, and wider pairs stay in columns of their own. The contacts do not move with their nets' runs. The n gate reaches the lowest track or met1 over the n row, and the p gate the two upper tracks or met1 over the p row, so a split column fills all three li1 tracks at its x and every other net must pass it in met1. tests/cases/cells/split_pass.spice has one such column and passes signoff's drawn checks in tests/cases/cells/generator.toml. A DPL XOR with two of them (tests/cases/cells/dpl_xor2.spice) does not route, and stays in tests/test_cell.py as a listed miss.
+
 ## Gate contacts
 
 A gate licon may sit anywhere in its column between two limits set by the column's own fingers:
@@ -60,6 +75,8 @@ Gate contacts do not need the router's grid, and no longer sit only on the chann
 ## Placement
 
 A column is one poly line that gates a p finger, an n finger or both. Placement is a path through the columns with a successor literal for every ordered pair and a flip literal for each finger. Neighbouring columns share a diffusion strip where the facing nets are equal, and a break costs width. The cost is the number of breaks, then, as the tie-break, the largest number of nets crossing any cut between columns. z3 answers "cost at most k" for rising k, and CP-SAT solves the same path with AddCircuit. A row and its mirror image cost the same and route alike, so the first column is kept in the left half.
+
+The model also states a lower bound on the breaks, which both solvers would otherwise have to prove. Neighbours with fingers in different rows always break, so a run without a break holds columns of one kind (both rows, p alone or n alone), and its fingers form one trail in each row they fill. Each kind thus needs at least as many runs as the trail cover of its fingers' graph (nets as nodes, fingers as edges: half the odd-degree nets of each connected part, or one), and the row has one break fewer than runs. The bound is 1 for gr_fa_1, which is its optimum, and 5 for the 19 columns of the DPL adder, also its optimum.
 
 ## Placement and routing as one question
 
@@ -94,7 +111,7 @@ An input's pin is a vertical li1 bar at one of its gate columns over two grid ro
 
 ### met1 left free
 
-Our met1 lies on the three channel tracks and the two rows only, and the LEF lists it as OBS. Every pin keeps one grid point whose router pad is clear of our met1 by m1.2, and the pin label sits on it. Apart from that, the router's horizontal met1 tracks over a cell are free only in part. The table gives the share of each track's length with no met1 of ours within m1.2, for the cells built by `python -m grapl.build --out build/cases gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1` at this change (tracks at 0.17 and 2.55 um lie under the rails):
+Our met1 lies on the three channel tracks and the two rows only, and the LEF lists it as OBS. Every pin keeps one grid point whose router pad is clear of our met1 by m1.2, and the pin label sits on it. Apart from that, the router's horizontal met1 tracks over a cell are free only in part. The table gives the share of each track's length with no met1 of ours within m1.2, for the cells built by `python -m grapl.build --out build/cases gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1` at commit f0afa33 (tracks at 0.17 and 2.55 um lie under the rails). The cells were redrawn on 2026-12-20 and the table was not measured again on the new rows:
 
 | cell | 0.51 | 0.85 | 1.19 | 1.53 | 1.87 | 2.21 um |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -115,18 +132,20 @@ A met1 run of more than one column gives its via pads their area (m1.6), so a pa
 
 ## Width
 
-| cell | sites before | sites after | kit cell | sites | after / kit |
-| --- | --- | --- | --- | --- | --- |
-| gr_xor2_1 | 11 | 10 | xor2_1 | 7 | 1.43 |
-| gr_maj3_1 | 12 | 11 | maj3_1 | 8 | 1.38 |
-| gr_ha_1 | does not route | 15 | ha_1 | 10 | 1.50 |
-| gr_fa_1 | does not route | 23 | fa_1 | 16 | 1.44 |
+| cell | first cells | f0afa33 | now | kit cell | sites | now / kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| gr_xor2_1 | 11 | 10 | 9 | xor2_1 | 7 | 1.29 |
+| gr_maj3_1 | 12 | 11 | 11 | maj3_1 | 8 | 1.38 |
+| gr_ha_1 | does not route | 15 | 15 | ha_1 | 10 | 1.50 |
+| gr_fa_1 | does not route | 23 | 22 | fa_1 | 16 | 1.38 |
 
-"Before" is the generator of the first cells (one width a row, gate contacts on the 0.93 and 1.27 um tracks, the best of six placements), "after" this one, both from `python -m grapl.build`.
+The columns are in sites. "First cells" is the generator of the first cells (one width a row, gate contacts on the 0.93 and 1.27 um tracks, the best of six placements), "f0afa33" the one that asked placement and routing as one question, and "now" the same with z3 confirming CP-SAT's row, all from `python -m grapl.build` (now: `make cells` on 2026-12-20). The costs of every model are the same in the last two. The rows differ, and for gr_xor2_1 and gr_fa_1 the new row compacts one site narrower.
 
 ### Where gr_xor2_1 spends its width
 
-The kit's xor2_1 is 3.22 um wide: gates of L = 0.15 um on an unbroken n run and a p row with one break, gate contacts at one height, and li1 drawn freely around them. Ours is 4.60 um. From left to right, with the rule or grid that sets each step (x of each column's centre, in um):
+This walk-through is of the 10-site row of commit f0afa33 and was not redone for the 9-site row.
+
+The kit's xor2_1 is 3.22 um wide: gates of L = 0.15 um on an unbroken n run and a p row with one break, gate contacts at one height, and li1 drawn freely around them. Ours was 4.60 um. From left to right, with the rule or grid that sets each step (x of each column's centre, in um):
 
 | from | to | step | set by |
 | --- | --- | --- | --- |

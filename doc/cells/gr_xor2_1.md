@@ -64,39 +64,37 @@ The 12-device form (two input inverters and a complementary XOR stage, sim/size/
 
 ## Figures at 0.5 V
 
-The generator change of 2026-12-20 redrew this cell 4.60 um wide (10 sites). The extracted figures, the Liberty section and the layout figures of this datasheet come from the earlier layout of 2026-12-19 and were not run again on the new one. The committed Liberty files hold the new layout's figures.
-
-These come from the netlist that `signoff extract signoff/grapl.toml gr_xor2_1` writes from the layout, with its drawn junction areas and 6.04 fF of wiring capacitance. The kit's sky130_fd_sc_hd__xor2_1 was extracted from the kit's layout the same way. Both ran through the sizing bench on 2026-12-19 with ngspice 45 and the libs.tech/combined models:
+These come from the netlist that `signoff extract signoff/grapl.toml gr_xor2_1` writes from the layout, with its drawn junction areas and 5.03 fF of wiring capacitance. The kit's sky130_fd_sc_hd__xor2_1 was extracted from the kit's layout the same way. Both ran through the sizing bench on 2026-12-20, on the layout that the generator drew that day, with ngspice 45 and the libs.tech/combined models:
 
 ```
-.venv/bin/python sim/size/run.py --cells --arcs --variant \
+.venv/bin/python sim/size/run.py --cells --arcs --jobs 3 --variant \
     xor2_ext=gr_xor2_1:build/extracted/gr_xor2_1.spice \
     kitxor2_ext=kit_xor2_1:build/extracted/sky130_fd_sc_hd__xor2_1.spice
 ```
 
-The output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other input, and each vector is held for 4 us (tt) and 200 us (ss), or 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V. The schematic columns come from the run of the same bench on cells/gr_xor2_1.spice (`.venv/bin/python sim/size/run.py --arcs --hand`, 2026-12-19) that the sizing above quotes.
+The output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other input, and each vector is held for 4 us (tt) and 200 us (ss), or 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V. The schematic columns come from the run of the same bench on cells/gr_xor2_1.spice (`.venv/bin/python sim/size/run.py --arcs --hand`, 2026-12-19) that the sizing above quotes. A rerun on 2026-12-20 (`--cells gr_xor2_1 gr_maj3_1 --arcs --hand --jobs 3`) gave the same figures.
 
 | figure | extracted, tt | schematic, tt | kit xor2_1 extracted, tt | extracted, ss | schematic, ss | kit xor2_1 extracted, ss |
 | --- | --- | --- | --- | --- | --- | --- |
 | highest low level | 0.02 mV | 0.02 mV | 0.00 mV | 0.00 mV | 0.00 mV | 31.8 mV |
 | lowest high level | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV | 500.0 mV |
 | settled within 10 % in the hold | yes | yes | yes | yes | yes | no |
-| worst delay | 308.5 ns | 250 ns | 6.06 us | 28.4 us | 23.5 us | not reached in 20 ms |
-| worst rise / worst fall delay | 308.5 / 267.7 ns | 250 / 222 ns | 6.06 / 3.95 us | 28.4 / 18.0 us | 23.5 / 10.8 us | not reached |
-| rise/fall balance | 1.15 | 1.12 | 1.54 | 1.58 | 2.18 | not reached |
-| worst slew | 307 ns | 273 ns | 7.04 us | 31.5 us | 28.0 us | not reached |
-| energy per output transition | 1.86 fJ | 1.51 fJ | 2.00 fJ | 1.81 fJ | 1.48 fJ | not meaningful |
-| energy per rise / fall | 3.22 / 0.50 fJ | 2.79 / 0.24 fJ | 3.38 / 0.62 fJ | 3.15 / 0.47 fJ | 2.74 / 0.22 fJ | not meaningful |
+| worst delay | 304.3 ns | 250 ns | 6.06 us | 27.6 us | 23.5 us | not reached in 20 ms |
+| worst rise / worst fall delay | 304.3 / 260.7 ns | 250 / 222 ns | 6.06 / 3.95 us | 27.6 / 18.9 us | 23.5 / 10.8 us | not reached |
+| rise/fall balance | 1.17 | 1.12 | 1.54 | 1.45 | 2.18 | not reached |
+| worst slew | 302 ns | 273 ns | 7.04 us | 31.2 us | 28.0 us | not reached |
+| energy per output transition | 1.83 fJ | 1.51 fJ | 2.00 fJ | 1.79 fJ | 1.48 fJ | not meaningful |
+| energy per rise / fall | 3.14 / 0.52 fJ | 2.79 / 0.24 fJ | 3.38 / 0.62 fJ | 3.10 / 0.49 fJ | 2.74 / 0.22 fJ | not meaningful |
 | leakage, least to largest | 2.43 to 5.39 pW | 2.45 to 5.41 pW | 2.3 to 26.0 fW | 0.3 to 0.5 fW | 15 to 26 fW | not meaningful |
 
-Our cell settles on both rails at both corners. The kit cell works at tt but is 20 times slower, because its pull-ups are pfet_01v8_hvt. At ss -40 C its rising outputs reach only 0.24 to 0.26 V by the end of the 20 ms hold. Its operating point in state A = 1, B = 1 was found only by ngspice's transient fallback, after gmin and source stepping had failed, and it sits at 31.8 mV with a negative supply current. Its ss energy and leakage are therefore left out.
+Our cell settles on both rails at both corners. The kit cell works at tt but is 20 times slower, because its pull-ups are pfet_01v8_hvt. At ss -40 C its rising outputs reach only 0.24 to 0.26 V by the end of the 20 ms hold. One of its operating points was found only by ngspice's transient fallback, after gmin and source stepping had failed, and in state A = 1, B = 1 it sits at 31.8 mV with a negative supply current. Its ss energy and leakage are therefore left out.
 
 The extracted figures differ from the schematic ones by more than 10 % in these places:
 
-- **Delay, +23 % at tt and +21 % at ss.** The drawn junctions and 6.04 fF of wiring load every node. The schematic has neither.
-- **Worst fall at ss, +66 %** (18.0 us against 10.8 us). The slowest fall is X falling with the other input low. It waits for `nor` to rise through the two series pfets XP1 and XP2, which are weakest at ss, and `nor` now carries its drain junctions and 0.80 fF of wiring. The balance improves from 2.18 to 1.58 because the falls slowed more than the rises.
-- **Slew, +12 % at both corners.** X carries the drain junctions of XN3, XN4 and XP5 and 0.45 fF of wiring.
-- **Energy, +23 %.** More capacitance is charged from VPWR on every edge.
+- **Delay, +22 % at tt and +17 % at ss.** The drawn junctions and 5.03 fF of wiring load every node. The schematic has neither.
+- **Worst fall, +17 % at tt and +76 % at ss** (18.9 us against 10.8 us). The slowest fall is X falling with the other input low. It waits for `nor` to rise through the two series pfets XP1 and XP2, which are weakest at ss, and `nor` now carries its drain junctions and 1.11 fF of wiring. The balance improves from 2.18 to 1.45 at ss because the falls slowed more than the rises.
+- **Slew, +11 % at both corners.** X carries the drain junctions of XN3, XN4 and XP5 and 0.43 fF of wiring.
+- **Energy, +21 % at both corners.** More capacitance is charged from VPWR on every edge. The energy per fall, which charges internal nodes only, grows the most (0.52 against 0.24 fJ at tt).
 - **ss leakage, 50 times lower.** The schematic has no drain and source areas, so the models give each reverse-biased junction a fixed saturation current of about 10 fA. The extracted devices have their drawn areas, and the whole cell leaks 0.3 to 0.5 fW. The tt leakage is the off pfets' channel current and agrees within 1 %.
 
 X rises through two 0.55 um pfets in series (XP5 with XP3 or XP4). From tt to ss -40 C a pfet_01v8 loses 100 times its current, while the l = 0.25 um nfet loses 35 times, so the rise is the worst arc at both corners. A wider single finger cannot close the gap, because the row template stops the p row at 0.55 um beside 0.42 um nfets. The specification gives no limit for the balance.
@@ -105,14 +103,14 @@ Delay of each arc (extracted):
 
 | arc | side input | X | tt delay | tt slew | ss delay | ss slew |
 | --- | --- | --- | --- | --- | --- | --- |
-| A rise | B = 0 | rise | 296 ns | 295 ns | 26.6 us | 30.5 us |
-| A fall | B = 0 | fall | 252 ns | 141 ns | 18.0 us | 5.7 us |
-| B rise | A = 0 | rise | 309 ns | 307 ns | 28.2 us | 31.5 us |
-| A rise | B = 1 | fall | 268 ns | 288 ns | 9.8 us | 10.8 us |
-| B fall | A = 1 | rise | 272 ns | 295 ns | 26.9 us | 30.5 us |
-| B rise | A = 1 | fall | 257 ns | 288 ns | 9.6 us | 10.8 us |
-| A fall | B = 1 | rise | 287 ns | 307 ns | 28.4 us | 31.5 us |
-| B fall | A = 0 | fall | 241 ns | 141 ns | 17.4 us | 5.7 us |
+| A rise | B = 0 | rise | 300 ns | 297 ns | 26.9 us | 30.7 us |
+| A fall | B = 0 | fall | 261 ns | 141 ns | 18.9 us | 5.7 us |
+| B rise | A = 0 | rise | 304 ns | 302 ns | 27.6 us | 31.2 us |
+| A rise | B = 1 | fall | 256 ns | 287 ns | 9.5 us | 10.8 us |
+| B fall | A = 1 | rise | 266 ns | 297 ns | 26.4 us | 30.7 us |
+| B rise | A = 1 | fall | 252 ns | 287 ns | 9.4 us | 10.8 us |
+| A fall | B = 1 | rise | 273 ns | 302 ns | 27.1 us | 31.2 us |
+| B fall | A = 0 | fall | 252 ns | 141 ns | 18.5 us | 5.7 us |
 
 Leakage in each input state (extracted):
 
@@ -125,16 +123,16 @@ Leakage in each input state (extracted):
 
 ## Liberty
 
-The Liberty files lib/grapl__tt_025C_0v50.lib and lib/grapl__ss_n40C_0v50.lib come from `make char libs` on 2026-12-19, on the same extracted netlist (doc/characterisation.md). Their slew index follows the cell's speed: 77.5 to 1240 ns at tt and 8 to 128 us at ss. The loads are 2.5 to 40 fF at both corners. The figures below are at the middle slew (310 ns and 32 us) and 10 fF, so they are slower than the bench above, which drives with a 20 ns or 1 us ramp. signoff's arcs check simulates every table again, and in `signoff run signoff/grapl.toml` on 2026-12-19 every arc, capacitance, energy and leakage item of gr_xor2_1 passed at both corners.
+The Liberty files lib/grapl__tt_025C_0v50.lib and lib/grapl__ss_n40C_0v50.lib come from `make char libs views` on 2026-12-20, on the same extracted netlist (doc/characterisation.md). Their slew index follows the cell's speed: 77.5 to 1240 ns at tt and 8 to 128 us at ss. The loads are 2.5 to 40 fF at both corners. The figures below are at the middle slew (310 ns and 32 us) and 10 fF, so they are slower than the bench above, which drives with a 20 ns or 1 us ramp. They were read from the committed files on 2026-12-20 with grapl.liberty: the worst delay, mean internal energy and largest leakage by `liberty.summary(liberty.read(path))`, and the other rows from the tables and pin groups that `liberty.read` returns. signoff's arcs check simulates every table again, and in `signoff run signoff/grapl.toml` on 2026-12-20, on these layouts and Liberty files, every arcs item of gr_xor2_1 passed at both corners.
 
 | figure | tt | ss |
 | --- | --- | --- |
-| worst delay (B to X rise) | 510 ns | 50.2 us |
-| largest delay in the tables (1240 ns or 128 us slew, 40 fF) | 1.66 us | 170 us |
-| mean internal energy per output transition | 0.58 fJ | 0.55 fJ |
+| worst delay (B to X rise) | 508 ns | 49.8 us |
+| largest delay in the tables (1240 ns or 128 us slew, 40 fF) | 1.66 us | 168 us |
+| mean internal energy per output transition | 0.55 fJ | 0.53 fJ |
 | leakage, mean and largest state | 3.46 and 5.39 pW | 0.37 and 0.48 fW |
-| pin capacitance A, rise / fall | 2.51 / 2.43 fF | 2.32 / 2.32 fF |
-| pin capacitance B, rise / fall | 2.70 / 2.81 fF | 2.72 / 2.76 fF |
+| pin capacitance A, rise / fall | 2.70 / 2.61 fF | 2.51 / 2.51 fF |
+| pin capacitance B, rise / fall | 2.73 / 2.79 fF | 2.74 / 2.75 fF |
 
 Internal energy leaves out the C V² that the supply spends on the load on an output rise, which is why it is smaller than the bench's energy per transition.
 
@@ -153,41 +151,38 @@ The simulation is 13 to 25 % slower than the hand figures. This is expected beca
 
 ## Layout
 
-The generator change of 2026-12-20 redrew this cell 4.60 um wide (10 sites). The extracted figures, the Liberty section and the layout figures of this datasheet come from the earlier layout of 2026-12-19 and were not run again on the new one. The committed Liberty files hold the new layout's figures.
-
-The layout is generated by `python -m grapl.build` from cells/gr_xor2_1.spice, which `make cells` runs into build/. The figures below come from `make cells` and `signoff run signoff/grapl.toml --only drc,lvs,pex,lef,original,abutment`, both run on 2026-12-19.
+The layout is generated by `python -m grapl.build` from cells/gr_xor2_1.spice, which `make cells` runs into build/. The figures below were read on 2026-12-20 from the build that followed the generator change of that day (its LEF, its GDS and build/solve/gr_xor2_1.json), and from `signoff run signoff/grapl.toml` on the same build. The kit cell's wiring is the capacitance in the netlist that `signoff extract signoff/grapl.toml sky130_fd_sc_hd__xor2_1` wrote on 2026-12-20.
 
 | figure | gr_xor2_1 | kit xor2_1 |
 | --- | --- | --- |
-| size | 5.06 x 2.72 um (11 sites) | 3.22 x 2.72 um (7 sites) |
-| area | 13.76 um² | 8.76 um² |
-| wiring capacitance, extracted (C only) | 6.04 fF | not extracted here |
+| size | 4.14 x 2.72 um (9 sites) | 3.22 x 2.72 um (7 sites) |
+| area | 11.26 um² | 8.76 um² |
+| wiring capacitance, extracted (C only) | 5.03 fF | 4.16 fF |
 
-The cell is 1.57 times the kit cell's area.
+The cell is 1.29 times the kit cell's area.
 
-Every signal pin is on li1, and its label sits on the li1 routing grid. The rails are the full-width met1 VGND and VPWR of the row template.
+Every signal pin is on li1, and its label sits on the li1 routing grid. The rails are the full-width met1 VGND and VPWR of the row template. The gate columns are at x = 0.69 (B), 1.255 (A), 1.99 (A), 2.47 (B) and 3.585 um (`nor`).
 
 | pin | label at (x, y) um | shape |
 | --- | --- | --- |
-| A | 4.37, 0.93 | gate bar, x 4.285 to 4.455, y 0.765 to 1.275 |
-| B | 0.69, 0.93 | gate bar, x 0.605 to 0.775, y 0.845 to 1.615, and a second gate pad at x 2.445 to 2.775 |
-| X | 1.15, 1.61 | output strap, x 1.065 to 1.235, y 0.255 to 1.695 |
+| A | 2.07, 0.51 | li1 joining the gate contacts of both A columns on the 1.27 um track, within x 1.09 to 2.155, y 0.425 to 1.355 |
+| B | 0.69, 2.21 | li1 joining the gate contacts of both B columns through a trunk at y 1.525 to 1.695, within x 0.605 to 2.555, y 1.125 to 2.295 |
+| X | 3.45, 1.53 | li1 from the n-row drain strap (x 2.725 to 2.895) to the p-row drain strap (x 3.205 to 3.535), within y 0.255 to 2.295 |
 
-Three nets run on met1, and the LEF lists each of them, with its li1-to-met1 pads, as OBS. The kit's xor2_1 keeps its met1 to the rails, so a router sees less free met1 over this cell than over the kit cell.
+Two nets run on met1, and the LEF lists each of them, with its li1-to-met1 pads, as OBS. The kit's xor2_1 has no met1 but its rails, so a router sees less free met1 over this cell than over the kit cell. The nets were named by tracing the GDS's connectivity in KLayout to the schematic's devices.
 
 | net | met1 run | y (um) | x (um) |
 | --- | --- | --- | --- |
-| n1 | over the n row, joining its two straps | 0.425 to 0.565 | 0.195 to 4.72 |
-| p2 | over the p row, joining its straps | 1.965 to 2.105 | 1.065 to 4.72 |
-| B | over the channel on the 0.93 um track, joining its two gate contacts | 0.86 to 1.00 | 0.605 to 2.695 |
+| nor | over the channel on the 0.93 um track, from the p-row and n-row drain straps to the gate contact of XN3 and XP5 | 0.86 to 1.00 | 0.195 to 3.67 |
+| p2 | over the p row, joining its two straps | 2.14 to 2.28 | 2.12 to 3.935 |
 
-The generator tried 6 placements. Two of them could not be routed in the channel (both solvers proved it), and the other four were routed and compacted. The generator keeps the narrowest of those (the first on a tie), and it drew the third placement tried. The solver counts are summed over every placement tried, from build/solve/gr_xor2_1.json. The route counts include what the proofs of the two infeasible routings used.
+The generator drew its first placement, the optimum that CP-SAT found and z3 confirmed, because it routed. The solve file records one placement round and no routing nogood. The counts are from build/solve/gr_xor2_1.json.
 
 | model | solves | infeasible | z3 calls | z3 rlimit | CP-SAT conflicts | CP-SAT branches |
 | --- | --- | --- | --- | --- | --- | --- |
-| place | 6 | 0 | 50 | 1,346,926 | 579 | 8,401 |
-| route | 4 | 2 | 39 | 93,786 | 0 | 0 |
-| compact | 4 | 0 | 160 | 702,771 | 1 | 21 |
+| place | 1 | 0 | 2 | 59,772 | 43 | 1,362 |
+| route | 1 | 0 | 2 | 98,876 | 85 | 1,222 |
+| compact | 2 | 0 | 4 | 62,269 | 6 | 313 |
 
 In that signoff run every drawn check passed for gr_xor2_1:
 
@@ -195,9 +190,9 @@ In that signoff run every drawn check passed for gr_xor2_1:
 | --- | --- |
 | drc | no violation (density and antenna rules not run) |
 | lvs | 10 devices and 7 ports match, port order as the LEF's pins |
-| pex | 6.043 fF of wiring (wire resistance is not extracted in this configuration) |
-| lef | size 5.06 by 2.72 um, 7 pins, no metal outside a PIN or OBS |
+| pex | 5.03 fF of wiring (wire resistance is not extracted in this configuration) |
+| lef | size 4.14 by 2.72 um, 7 pins, no metal outside a PIN or OBS |
 | original | differs from all 1170 kit cells |
-| abutment | no violation on 34 side-by-side junctions in 10 rows, over the library's built cells |
+| abutment | no violation on 84 side-by-side junctions in 13 rows, over the library's built cells |
 
-The run's verdict was SIGNOFF PARTIAL, because `--only` leaves checks out, and each of these checks is still open on the pending rows of the cells not built yet.
+The run's verdict was SIGNOFF OPEN. Every item that failed is on the pending list, and none of them belongs to gr_xor2_1: they are the cells not built yet, the block that is not routed yet, and a fault check whose row starts with 'tool:'.
