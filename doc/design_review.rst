@@ -184,14 +184,14 @@ Found while building
      - None yet. The placement budgets must be measured again for the larger cells (gr_fa_2, gr_fa_cpl_1) before they are built.
      - Not covered: found by one run, and the candidate was not chosen.
    * - B12
-     - A 26-device DPL adder is 19 columns, because fingers paired only by equal gate net, and z3 spent its 60 M rlimit climbing from a bound that ignored forced breaks (plan review P3). With split-poly columns it is 15 columns. With the widest cut as tie-break, CP-SAT on one thread did not prove the optimum of the 15-column form within the 60,000-conflict budget (``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20). In probes, z3 spent 600 M rlimit at bound 85 of the 15-column form without proving it, and the two solvers gave no answer on the 19-column form within 10 minutes. With breaks alone as the cost, CP-SAT proved 5 breaks for the 19 columns in 29,537 conflicts.
+     - A 26-device DPL adder was 19 columns, because fingers paired only by equal gate net, and z3 spent its 60 M rlimit climbing from a bound that ignored forced breaks (plan review P3). With split-poly columns paired by a shared net alone it was 15 columns, because the carry pfets took the sum nfets of their gates. CP-SAT on one thread did not prove that row's optimum within 60,000 conflicts (``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20), and in a probe z3 spent 600 M rlimit at bound 85 without proving it.
      - high
-     - An n and a p finger on different gate nets share a split-poly column where they have a diffusion net in common and both contacts fit (0.85 um of finger width in all, doc/generator.md). The model states a lower bound on the breaks (trail covers of each kind of column), which is 5 for the 19 columns and 1 for gr_fa_1. z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The tie-break is kept, because without it gr_fa_1 needed 31 placement rounds (440 s) to route. The DPL placement within its budget is not met.
-     - tests/test_place.py (split pairing in schematic order, a shared net and room needed, trail cover in both orders, the floor never above the optimum), tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass. The DPL placement is in gr_fa_dpl_1's pending rows.
+     - An n and a p finger on different gate nets share a split-poly column where both contacts fit (0.85 um of finger width in all, doc/generator.md). A p finger first takes an n finger that passes the same two nets on another gate (a transmission gate), else one of its own gate, and only then a split partner that shares one net. The adder is then 13 columns, the least its fingers allow. The model states a lower bound on the breaks (trail covers of each kind of column). z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The 13-column row is placed and proved within the budget, which is now 150,000 CP-SAT conflicts and 60 M rlimit.
+     - tests/test_place.py::test_dpl_adder_within_budget (cost 47, 49,836 CP-SAT conflicts and 21,268,582 rlimit in 2 z3 calls, on 2026-12-20), the pairing tests (a transmission gate before a gate pair and a gate pair that shares a net first, each in both orders; a split pair needs a shared net and room), the trail-cover and floor tests, tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass.
    * - B13
-     - The DPL adder's rows cross 6 or more nets at their widest cut (6 for the 15 columns, 7 for the 19, in probe runs outside the generator on 2026-12-20), and a split-poly column fills all three li1 tracks at its x. In one probe run (CP-SAT on several threads, breaks alone as the cost) every one of 8 routing proofs refused a single column with 5 to 8 nets passing it from each side. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide.
+     - The DPL adder does not route. A split-poly column fills all three li1 tracks at its x, so every other net must pass it in met1, and the adder has eight of them. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads for every model) all 60 rows of the 13-column form were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. Earlier probes on the 15- and 19-column forms, with breaks alone as the cost or with the widest cut held to 5 or 6 nets, were refused in the same way. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide.
      - high
-     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and pass-transistor cells need more: runs that change level, poly between gates, or more met1 levels. gr_fa_dpl_1 has its schematic and sizing but no layout.
+     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and the gate contacts of a split column cannot move. Pass-transistor cells need more: runs that change level, gates joined in poly, or contacts beside the column. gr_fa_dpl_1 has its schematic, sizing and a placement within budget, but no layout.
      - tests/test_cell.py::test_a_dpl_xor_with_two_split_columns_routes, a listed miss (xfail, strict). gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
    * - B14
      - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so the central configuration cannot share grapl.toml's block.

@@ -14,12 +14,11 @@ from grapl.model import Model, Not
 from grapl.shapes import nm
 from grapl.solve import Budget, SolveError, solve
 
-# Set from the sized gr_fa_1 (14 columns, cost 22) as solve(model(...), budget, seed) with a
-# budget far above need. Seed 1, the one place() uses, took 10 z3 calls, 18,713,637 rlimit
-# and 8,726 CP-SAT conflicts rising from the lowest bound (test_full_adder_within_budget
-# prints them), and 2 z3 calls and 11,099,085 rlimit confirming CP-SAT's optimum, as the
-# generator does. Seeds 2 to 5 took at most 20,208,673 rlimit and 9,483 conflicts.
-DEFAULT_BUDGET = Budget(z3_rlimit=60_000_000, cpsat_conflicts=60_000)
+# Set from the two largest cells placed so far, solved as the generator solves them (seed 1,
+# z3 confirming CP-SAT's row): gr_fa_1 (14 columns, cost 22) took 9,287 CP-SAT conflicts and
+# 5,286,361 rlimit, and gr_fa_dpl_1 (13 columns, cost 47) 49,836 conflicts and 21,268,582
+# rlimit (test_full_adder_within_budget and test_dpl_adder_within_budget print them).
+DEFAULT_BUDGET = Budget(z3_rlimit=60_000_000, cpsat_conflicts=150_000)
 
 ROWS = ("p", "n")
 
@@ -122,12 +121,18 @@ def columns(schematic, pairable=None, splittable=None):
     def label(finger):
         return f"{finger.device}.{finger.index}" if finger.device in fingered else finger.device
 
-    # greedy pairing in schematic order: each p finger takes the first free n finger of its gate
+    # Greedy pairing in schematic order. Each p finger takes the first free n finger that
+    # passes the same two nets on other gates (a transmission gate, in a split-poly column),
+    # else one of its own gate, the first that shares a net with it if any does.
     free = list(fingers["n"])
     partners = {}
     for p_finger in fingers["p"]:
-        partner = next((n_finger for n_finger in free if n_finger.gate == p_finger.gate
-                        and (pairable is None or pairable(p_finger, n_finger))), None)
+        both = [n_finger for n_finger in free if splittable is not None and n_finger.gate != p_finger.gate
+                and shares_net(p_finger, n_finger) == 2 and splittable(p_finger, n_finger)]
+        fits = [n_finger for n_finger in free if n_finger.gate == p_finger.gate
+                and (pairable is None or pairable(p_finger, n_finger))]
+        sharing = [n_finger for n_finger in fits if shares_net(p_finger, n_finger)]
+        partner = (both or sharing or fits or [None])[0]
         if partner is not None:
             free.remove(partner)
             partners[p_finger] = partner
@@ -138,8 +143,7 @@ def columns(schematic, pairable=None, splittable=None):
             if p_finger in partners:
                 continue
             partner = next((n_finger for n_finger in free
-                            if {p_finger.left, p_finger.right} & {n_finger.left, n_finger.right}
-                            and splittable(p_finger, n_finger)), None)
+                            if shares_net(p_finger, n_finger) and splittable(p_finger, n_finger)), None)
             if partner is not None:
                 free.remove(partner)
                 partners[p_finger] = partner
@@ -154,6 +158,11 @@ def columns(schematic, pairable=None, splittable=None):
     for n_finger in free:
         result.append(Column(label(n_finger), None, n_finger))
     return result
+
+
+def shares_net(p_finger, n_finger):
+    """How many diffusion nets two fingers have in common, rails aside."""
+    return len({p_finger.left, p_finger.right} & {n_finger.left, n_finger.right} - set(RAILS))
 
 
 def oriented(finger, flipped):

@@ -129,7 +129,7 @@ def test_full_adder_within_budget():
     found = columns(schematic)
     assert len(found) == 14 and all(column.p and column.n for column in found)
 
-    placement, solution = place(schematic, DEFAULT_BUDGET)
+    placement, solution = place(schematic, DEFAULT_BUDGET, confirm=True)
     print(f"gr_fa_1 place: cost {solution.cost}, {solution.z3_calls} z3 calls, "
           f"{solution.z3_rlimit} rlimit, {solution.cpsat_conflicts} CP-SAT conflicts")
     assert solution.z3_rlimit <= DEFAULT_BUDGET.z3_rlimit
@@ -345,14 +345,34 @@ def test_break_floor_is_never_above_the_optimum(name):
     assert placing.break_floor(found) <= len(placement.breaks)
 
 
-@pytest.mark.xfail(reason="listed miss: CP-SAT does not prove the DPL adder's placement within 60,000 "
-                          "conflicts while the widest cut is the tie-break (design review, row B12)",
-                   raises=SolveError, strict=True)
 def test_dpl_adder_within_budget():
     from grapl import joint
     schematic = read(ROOT / "cells" / "gr_fa_dpl_1.spice")
     found = columns(schematic, joint.pairable, joint.splittable)
-    assert len(found) == 15 and sum(column.split for column in found) == 4
+    # five inverters, and every pass pair in a split-poly column: four of the XOR stage, two
+    # of the sum, and the carry's two transmission gates
+    assert len(found) == 13 and sum(column.split for column in found) == 8
     placement, solution = place(schematic, DEFAULT_BUDGET, pairable=joint.pairable, splittable=joint.splittable,
                                 confirm=True)
-    assert len(placement.breaks) >= placing.break_floor(found)
+    print(f"gr_fa_dpl_1 place: cost {solution.cost}, {solution.z3_calls} z3 calls, "
+          f"{solution.z3_rlimit} rlimit, {solution.cpsat_conflicts} CP-SAT conflicts")
+    assert solution.z3_rlimit <= DEFAULT_BUDGET.z3_rlimit
+    assert solution.cpsat_conflicts <= DEFAULT_BUDGET.cpsat_conflicts
+    assert placing.break_floor(found) <= len(placement.breaks)
+    assert placement.cost == solution.cost == len(placement.breaks) * placing.weight_of(found) + placement.max_cut
+
+
+@pytest.mark.parametrize("order", [("XMN1", "XMN2"), ("XMN2", "XMN1")])
+def test_a_transmission_gate_pair_comes_before_a_gate_pair(order):
+    # XMP1 (gate sn) passes a to y; XMN1 shares its gate and one net, XMN2 (gate s) both nets
+    devices = {"XMN1": ("XMN1", "z", "sn", "a"), "XMN2": ("XMN2", "y", "s", "a")}
+    schematic = cell("gr_tg_t", ("XMP1", "y", "sn", "a"), *(devices[name] for name in order))
+    found = columns(schematic, splittable=lambda p, n: True)
+    assert found[0].name == "XMP1/XMN2" and found[0].split
+
+
+@pytest.mark.parametrize("order", [("XMN1", "XMN2"), ("XMN2", "XMN1")])
+def test_a_gate_pair_that_shares_a_net_comes_first(order):
+    devices = {"XMN1": ("XMN1", "z", "A", "VGND"), "XMN2": ("XMN2", "y", "A", "VGND")}
+    schematic = cell("gr_inv_t", ("XMP1", "y", "A", "VPWR"), *(devices[name] for name in order))
+    assert columns(schematic)[0].name == "XMP1/XMN2"

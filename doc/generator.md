@@ -46,7 +46,7 @@ Neighbouring fingers of different widths may share a strip. The strip steps down
 
 ## Split-poly columns
 
-An n finger and a p finger on different gate nets may share one column, with the poly cut between the rows. The generator pairs them after the fingers that share a gate: in schematic order, each p finger left over takes the first n finger left over that has a diffusion net in common with it and whose contacts fit. A pair saves a column, and the breaks that two single-finger columns force on their empty rows.
+An n finger and a p finger on different gate nets may share one column, with the poly cut between the rows. Fingers are paired in schematic order. Each p finger first takes an n finger that passes the same two nets on another gate (a transmission gate, whose gates are complements), else an n finger of its own gate, preferring one that shares a diffusion net with it. Then each p finger left over takes the first n finger left over that has a diffusion net in common with it. Every split pair must fit its contacts (below). A pair saves a column, and the breaks that two single-finger columns force on their empty rows. The transmission-gate rule matters in the DPL adder, whose carry pfet gated by `x_n` would otherwise take the sum nfet of the same gate and leave four pass devices alone: with it the adder is 13 columns, the least its fingers allow, and without it 15.
 
 Such a column needs two gate contacts one above the other. Their poly pads lie across the column, 0.33 um wide (licon.8a left and right) and 0.27 um tall (licon.8 above and below), which is the shortest pad, so the two licons need 0.48 um between them (poly.2 between the pads). The n contact sits as low as licon.14 lets it and the p contact as high as licon.9 with psd.5a lets it:
 
@@ -76,7 +76,7 @@ Gate contacts do not need the router's grid, and no longer sit only on the chann
 
 A column is one poly line that gates a p finger, an n finger or both. Placement is a path through the columns with a successor literal for every ordered pair and a flip literal for each finger. Neighbouring columns share a diffusion strip where the facing nets are equal, and a break costs width. The cost is the number of breaks, then, as the tie-break, the largest number of nets crossing any cut between columns. z3 answers "cost at most k" for rising k, and CP-SAT solves the same path with AddCircuit. A row and its mirror image cost the same and route alike, so the first column is kept in the left half.
 
-The model also states a lower bound on the breaks, which both solvers would otherwise have to prove. Neighbours with fingers in different rows always break, so a run without a break holds columns of one kind (both rows, p alone or n alone), and its fingers form one trail in each row they fill. Each kind thus needs at least as many runs as the trail cover of its fingers' graph (nets as nodes, fingers as edges: half the odd-degree nets of each connected part, or one), and the row has one break fewer than runs. The bound is 1 for gr_fa_1, which is its optimum, and 5 for the 19 columns of the DPL adder, also its optimum.
+The model also states a lower bound on the breaks, which both solvers would otherwise have to prove. Neighbours with fingers in different rows always break, so a run without a break holds columns of one kind (both rows, p alone or n alone), and its fingers form one trail in each row they fill. Each kind thus needs at least as many runs as the trail cover of its fingers' graph (nets as nodes, fingers as edges: half the odd-degree nets of each connected part, or one), and the row has one break fewer than runs. The bound is 1 for gr_fa_1, which is its optimum.
 
 ## Placement and routing as one question
 

@@ -228,6 +228,6 @@ The same runs give the pin capacitance, the charge into a pin over its own edges
 
 There is no layout yet, so this datasheet has no extracted or Liberty figures, and gr_fa_dpl_1 has no LEF, Liberty entry or Verilog model. Its items in signoff/pending say so.
 
-The generator makes 15 columns of the 26 devices. The five inverters pair by gate as usual. The four XOR-stage pass pairs become split-poly columns, each with one 0.42 um nfet and one 0.42 um pfet sharing `x` or `x_n`. The sum nfets pair by gate with the carry pfets (gates `x` and `x_n`), which leaves the two sum pfets and the two carry nfets in columns of their own, as no two of them share a diffusion net. The best row has 5 diffusion breaks.
+The generator makes 13 columns of the 26 devices, the least they allow. The five inverters pair by gate as usual, and every pass pair stands in a split-poly column with one 0.42 um nfet and one 0.42 um pfet: the four of the XOR stage, which share `x` or `x_n`, the two of the sum, which share `sumb`, and the carry's two transmission gates, which pass `cin_n` or `a_n` to `coutb`. Its best row costs 47, and `tests/test_place.py::test_dpl_adder_within_budget` places and proves it within the budget (49,836 CP-SAT conflicts and 21.3 M z3 rlimit on 2026-12-20).
 
-The generator cannot draw it. With its budgets, CP-SAT does not prove the placement optimum within 60,000 conflicts (`python -m grapl.build gr_fa_dpl_1` on 2026-12-20). In a probe outside the generator, with breaks alone as the cost and CP-SAT on several threads, none of 8 rows routed. Each routing proof refused one column with 5 to 8 nets passing it from each side, where a gate column leaves the passing nets one li1 track and five met1 levels, and a split-poly column leaves them no li1 track at all. The design review (rows B12 and B13) gives the details. The least number of gate columns is 13 (eight split-poly pass columns and five inverter columns), against 14 for gr_fa_1. The kit's fa_1 is 7.36 x 2.72 um (16 sites, 20.02 um²).
+The generator cannot route it. A split-poly column fills all three li1 tracks at its x, because its two gate contacts sit one above the other at 0.93 and 1.42 um, so every other net must pass it in met1, and eight of the 13 columns are split. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads) all 60 rows were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. The design review (rows B12 and B13) gives the details. The kit's fa_1 is 7.36 x 2.72 um (16 sites, 20.02 um²).
