@@ -186,7 +186,7 @@ Found while building
    * - B12
      - A 26-device DPL adder was 19 columns, because fingers paired only by equal gate net, and z3 spent its 60 M rlimit climbing from a bound that ignored forced breaks (plan review P3). With split-poly columns paired by a shared net alone it was 15 columns, because the carry pfets took the sum nfets of their gates. CP-SAT on one thread did not prove that row's optimum within 60,000 conflicts (``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20), and in a probe z3 spent 600 M rlimit at bound 85 without proving it.
      - high
-     - An n and a p finger on different gate nets share a split-poly column where both contacts fit (0.85 um of finger width in all, doc/generator.md). A p finger first takes an n finger that passes the same two nets on another gate (a transmission gate), else one of its own gate, and only then a split partner that shares one net. The adder is then 13 columns, the least its fingers allow. The model states a lower bound on the breaks (trail covers of each kind of column). z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The 13-column row is placed and proved within the budget, which is now 150,000 CP-SAT conflicts and 60 M rlimit.
+     - An n and a p finger on different gate nets share a split-poly column where both contacts fit (0.85 um of finger width in all, doc/generator.md). A p finger first takes an n finger that passes the same two nets on another gate (a transmission gate), else one of its own gate, and only then a split partner that shares one net. The adder is then 13 columns, the least its fingers allow. The model states a lower bound on the breaks (trail covers of each kind of column). z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The 13-column row is placed and proved within the budget, which is now 150,000 CP-SAT conflicts and 60 M rlimit. Its placements after routing nogoods are harder: in ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20 the first two rows (costs 47 and 48) were proved and did not route, and the third was not proved within 150,000 conflicts.
      - tests/test_place.py::test_dpl_adder_within_budget (cost 47, 49,836 CP-SAT conflicts and 21,268,582 rlimit in 2 z3 calls, on 2026-12-20), the pairing tests (a transmission gate before a gate pair and a gate pair that shares a net first, each in both orders; a split pair needs a shared net and room), the trail-cover and floor tests, tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass.
    * - B13
      - The DPL adder does not route. A split-poly column fills all three li1 tracks at its x, so every other net must pass it in met1, and the adder has eight of them. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads for every model) all 60 rows of the 13-column form were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. Earlier probes on the 15- and 19-column forms, with breaks alone as the cost or with the widest cut held to 5 or 6 nets, were refused in the same way. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide.
