@@ -98,12 +98,12 @@ class Placement:
 def columns(schematic, pairable=None, splittable=None):
     """Gate columns of a schematic.
 
-    A p and an n finger on one gate net share a column where pairable(p, n) allows. With
-    splittable, the fingers left over are then paired across gate nets into split-poly
-    columns, each p finger with the first free n finger that shares a diffusion net with it
-    and that splittable(p, n) allows, in schematic order. A shared net gives the column one
-    contact column with the same net in both rows, and each such pair saves a column and the
-    breaks that two single-finger columns force.
+    A p and an n finger on one gate net share a column where pairable(p, n) allows, and with
+    splittable, a p and an n finger on different gate nets share a split-poly column where
+    splittable(p, n) allows. Pairs that pass the same two nets (transmission gates) come
+    first, then pairs on one gate, then split pairs that share one diffusion net, each in
+    schematic order. Each pair saves a column and the breaks that two single-finger columns
+    force.
     """
     fingers = {"p": [], "n": []}
     for device in schematic.devices:

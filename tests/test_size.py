@@ -740,3 +740,9 @@ def test_probe_distance_is_the_worst_hold(tmp_path, reverse):
         held = held[::-1]
     result = xor_analysis(tmp_path, sequence, delays, moves, levels, leaks, probe=held)
     assert result["probe_distance"]["nor"] == pytest.approx(7e-3, abs=1e-9)
+
+
+def test_probe_missing_from_the_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(run.CELLS, "gr_xor2_1", replace(run.CELLS["gr_xor2_1"], probes=("nor", "absent")))
+    with pytest.raises(sizing.MeasureError, match="header"):
+        synthetic_xor(tmp_path, 1, 300e-9)
