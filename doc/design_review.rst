@@ -191,7 +191,7 @@ Found while building
    * - B13
      - The DPL adder does not route. A split-poly column fills all three li1 tracks at its x, so every other net must pass it in met1, and the adder has eight of them. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads for every model) all 60 rows of the 13-column form were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. Earlier probes on the 15- and 19-column forms, with breaks alone as the cost or with the widest cut held to 5 or 6 nets, were refused in the same way. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide. Later probes on the same day (one-off scripts with CP-SAT on eight threads and a time limit, not committed) asked whether a richer router would do. Pairing the carry devices by gate (both `x_n` fingers in one column, both `x` fingers in another) keeps 13 columns with six of them split. With that pairing the generator's loop refused its first 30 rows with today's router, with a router that also lets a terminal reach its run through an mcon and a met1 riser, and with one that also lets a net change level at up to two of its terminals. The refused windows included the two carry columns alone and a lone output inverter with four nets passing it. A grid model then gave each net any tree of li1 on the three tracks, met1 on the five levels and vias at any column, with connectivity as a flow and no pins to keep. Each gate pad could sit on any track within its reach, and at the end of its reach where no track lies within it. It proved each of the first three rows infeasible in the 13-column form as the generator pairs it (cost 47) and in the form paired by gate (cost 75), and one of three rows of the 19-column form with no split column, where the other two were undecided after 300 s. The same model routes the 10-device DPL XOR (dpl_xor2) at its first row within 11 s, where the generator refuses 60 rows, but with an empty column after every element the adder's first row was still undecided after 1,200 s. The model does not scale as it stands: on the rows that the generator routes, it found a routing for gr_xor2_1 and gr_maj3_1 within a second and none for gr_fa_1 within 300 s.
      - high
-     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and the gate contacts of a split column cannot move. A router that changes level at any column might route the DPL XOR, which the grid model routes with no pins to keep, but not the adder, whose 13-column rows the grid model refuses. The adder needs more routing room than the template gives today. Candidates are empty columns where nets can change level, met1 between the five levels, and met2. In the grid model the adder's first row was undecided after 1,200 s with the empty columns and after 600 s with met2 on the same five levels, and met1 between the levels has not been tried. gr_fa_dpl_1 has its schematic, sizing and a placement within budget, but no layout. The transmission-gate and CPL adders are not tried yet.
+     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and the gate contacts of a split column cannot move. A router that changes level at any column might route the DPL XOR, which the grid model routes with no pins to keep, but it would not route the adder's first rows, which the grid model refuses. The adder needs more routing room than the template gives today. Candidates are empty columns where nets can change level, met1 between the five levels, and met2. In the grid model the adder's first row was undecided after 1,200 s with the empty columns and after 600 s with met2 on the same five levels, and met1 between the levels has not been tried. gr_fa_dpl_1 has its schematic, sizing and a placement within budget, but no layout. The transmission-gate and CPL adders are not tried yet.
      - tests/test_cell.py::test_a_dpl_xor_with_two_split_columns_routes, a listed miss (xfail, strict). gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
    * - B14
      - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so the central configuration cannot share grapl.toml's block.

@@ -55,7 +55,7 @@ Such a column needs two gate contacts one above the other. Their poly pads lie a
 | 0.42, 0.42 um | 0.93 um | 1.42 um | 0.49 um |
 | 0.42, 0.43 um | 0.93 um | 1.41 um | 0.48 um |
 
-The n and p finger widths may therefore add up to 0.85 um at most, and wider pairs stay in columns of their own. The contacts do not move with their nets' runs. The n gate reaches the lowest track or met1 over the n row, and the p gate the two upper tracks or met1 over the p row, so a split column fills all three li1 tracks at its x and every other net must pass it in met1. tests/cases/cells/split_pass.spice has one such column and passes signoff's drawn checks in tests/cases/cells/generator.toml. A DPL XOR with two of them (tests/cases/cells/dpl_xor2.spice) does not route, and stays in tests/test_cell.py as a listed miss. The DPL adder, with eight of them in 13 columns, does not route even in a grid model that lets a net change level at any column (the design review, row B13), so such cells need more routing room than the row gives today.
+The n and p finger widths may therefore add up to 0.85 um at most, and wider pairs stay in columns of their own. The contacts do not move with their nets' runs. The n gate reaches the lowest track or met1 over the n row, and the p gate the two upper tracks or met1 over the p row, so a split column fills all three li1 tracks at its x and every other net must pass it in met1. tests/cases/cells/split_pass.spice has one such column and passes signoff's drawn checks in tests/cases/cells/generator.toml. A DPL XOR with two of them (tests/cases/cells/dpl_xor2.spice) does not route, and stays in tests/test_cell.py as a listed miss. The DPL adder has eight of them in 13 columns, and even a grid model that lets a net change level at any column refuses its first rows (the design review, row B13), so the adder needs more routing room than the row gives today.
 
 ## Gate contacts
 
