@@ -1,5 +1,6 @@
 # Cell generator: template limits, pins on the router's grid, repeatable output and the LEF.
 
+import re
 from pathlib import Path
 
 import pytest
@@ -96,6 +97,51 @@ def test_rebuild_writes_the_same_gds(tmp_path):
     assert (tmp_path / "a.gds").read_bytes() == (tmp_path / "b.gds").read_bytes()
 
 
+LEF_COORDINATE = re.compile(r"-?\d+\.\d{3}")
+
+
+def lef_rects(text):
+    """{layer: [(x0, y0, x1, y1) in nm]} of every PIN PORT and OBS section; any line it cannot place raises."""
+    found = {}
+    section = layer = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if section is None:
+            if words[0].startswith("RECT"):
+                raise ValueError(f"line {number}: RECT outside a LAYER statement")
+            if words in (["PORT"], ["OBS"]):
+                section = words[0]
+            continue
+
+        if words == ["END"]:
+            section = layer = None
+        elif len(words) == 3 and words[0] == "LAYER" and words[2] == ";":
+            layer = words[1]
+        elif words[0] == "RECT":
+            if layer is None:
+                raise ValueError(f"line {number}: RECT outside a LAYER statement")
+            if len(words) != 6 or words[5] != ";" or not all(LEF_COORDINATE.fullmatch(w) for w in words[1:5]):
+                raise ValueError(f"line {number}: unparsed RECT: {line.strip()}")
+            found.setdefault(layer, []).append(tuple(int(w.replace(".", "")) for w in words[1:5]))
+        else:
+            raise ValueError(f"line {number}: unparsed line in {section}: {line.strip()}")
+    if section is not None:
+        raise ValueError(f"{section} section is not closed")
+    return found
+
+
+def covering(shape, rects):
+    x0, y0, x1, y1 = shape
+    return [r for r in rects if r[0] <= x0 and r[1] <= y0 and x1 <= r[2] and y1 <= r[3]]
+
+
+def uncovered(shapes, rects):
+    # each shape inside one rectangle, as the writer copies shapes whole
+    return [shape for shape in shapes if not covering(shape, rects)]
+
+
 def test_lef_lists_size_pins_and_covers_all_li1(nand2, tmp_path):
     path = tmp_path / "nand2.lef"
     lef.write(nand2, path, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -104,9 +150,37 @@ def test_lef_lists_size_pins_and_covers_all_li1(nand2, tmp_path):
     assert f"SIZE {nand2.width / 1000:.3f} BY 2.720 ;" in text
     for pin in ("A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"):
         assert f"  PIN {pin}\n" in text
-    rects = text.count("RECT")
-    li1 = len({(b.x0, b.y0, b.x1, b.y1) for b in nand2.drawing.on("li1")})
-    assert rects >= li1
+
+    shapes = sorted({(b.x0, b.y0, b.x1, b.y1) for b in nand2.drawing.on("li1")})
+    written = lef_rects(text).get("li1", [])
+    assert shapes
+    missing = uncovered(shapes, written)
+    assert not missing, f"li1 shapes (nm) under no LEF li1 rectangle: {missing}"
+
+    # the same LEF without the only rectangle over a shape
+    shape = [s for s in shapes if len(covering(s, written)) == 1][-1]
+    [cover] = covering(shape, written)
+    line = "RECT " + " ".join(lef.um(value) for value in cover) + " ;"
+    lines = text.splitlines()
+    at = [i for i, text_line in enumerate(lines) if text_line.strip() == line]
+    assert len(at) == 1
+    del lines[at[0]]
+    alone = [s for s in shapes if covering(s, written) == [cover]]
+    assert shape in alone
+    assert uncovered(shapes, lef_rects("\n".join(lines))["li1"]) == alone
+
+    # garbled and stray RECT lines
+    obs = text.index("  OBS\n") + len("  OBS\n")
+    stray = "        RECT 0.000 0.000 0.170 0.170 ;\n"
+    for bad, message in [
+        (text.replace(line, "RECT 0.1 0.2 0.3 ;"), "unparsed RECT"),
+        (text[:obs] + stray + text[obs:], "RECT outside a LAYER statement"),
+        (text.replace("  SITE unithd ;\n", "  SITE unithd ;\n" + stray), "RECT outside a LAYER statement"),
+        (text[:text.rindex("  END\n")], "OBS section is not closed"),
+    ]:
+        assert bad != text
+        with pytest.raises(ValueError, match=message):
+            lef_rects(bad)
 
 
 def test_lef_refuses_a_port_the_function_does_not_name(nand2, tmp_path):

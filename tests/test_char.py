@@ -1,8 +1,11 @@
 # The characteriser: settle verdicts, side-state choice, failed runs and the results file.
 
+import copy
 import json
 import os
+import re
 import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,10 @@ from grapl.char.job import characterise
 from grapl.char.results import Edge, level_verdict, slowest
 from grapl.char.runner import SENTINEL, CharError, Corner, load_corners, read_results, scan_log
 from grapl.function import load
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sim" / "size"))
+
+import char_hand  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 FUNCTIONS = CASES / "functions.toml"
@@ -116,8 +123,8 @@ def test_missed_cell_has_no_arcs_and_keeps_capacitance_and_leakage(tmp_path):
     assert written["settled"] is False
     assert written["arcs"] == [] and written["index"] is None
     assert written["transients"] == 1
-    assert written["capacitance"]["A"]["rise"] == pytest.approx(1e-15)
-    assert [row["power"] for row in written["leakage"]] == pytest.approx([VDD * 1e-12] * 2)
+    assert written["capacitance"]["A"]["rise"] == pytest.approx(1e-15, rel=1e-9, abs=0)
+    assert [row["power"] for row in written["leakage"]] == pytest.approx([VDD * 1e-12] * 2, rel=1e-9, abs=0)
     assert [row["ok"] for row in written["levels"]] == [True, False]
     assert written["levels"][1]["outputs"]["Y"] == 0.4
 
@@ -177,8 +184,8 @@ def test_energy_is_mean_over_sides_less_leakage_and_load():
     # hand figure: vdd * (charge - leakage current * window), less C vdd^2 on a rise
     base = VDD * (2e-15 + 2e-15 - 1e-12 * 1e-6)
     for column, load in enumerate(deck.LOADS):
-        assert arc["fall_energy"][0][column] == pytest.approx(base)
-        assert arc["rise_energy"][0][column] == pytest.approx(base - load * VDD ** 2)
+        assert arc["fall_energy"][0][column] == pytest.approx(base, rel=1e-9, abs=0)
+        assert arc["rise_energy"][0][column] == pytest.approx(base - load * VDD ** 2, rel=1e-9, abs=0)
 
 
 # results read strictly
@@ -227,6 +234,17 @@ def test_index_must_follow_the_speed():
     with pytest.raises(CharError, match="rounded up"):
         results.assemble(plan, printed(plan) | {"speed": 0.8e-7, "speed.1.Y": 0.8e-7, "speed.2.Y": 0.8e-7},
                          "n", 1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-7, 0.6e-7), (0.6e-7, 1e-7)])
+def test_speed_is_the_slowest_of_unequal_transitions(first, second):
+    plan = inverter_plan()
+    values = printed(plan) | {"speed.1.Y": first, "speed.2.Y": second}
+    assert results.assemble(plan, values, "n", 1.0)["speed"] == 1e-7
+    fastest = values | {"speed": 0.6e-7} | {f"slew.{index}": 0.6e-7 * factor
+                                            for index, factor in enumerate(deck.SLEW_STEPS)}
+    with pytest.raises(CharError, match="not the slowest settle transition"):
+        results.assemble(plan, fastest, "n", 1.0)
 
 
 def test_bad_charge_fails():
@@ -397,6 +415,15 @@ def test_locked_corners_and_a_garbled_file(tmp_path):
         load_corners(tmp_path / "none.toml")
 
 
+@pytest.mark.parametrize("name", ["", 'name = ""', "name = 25"])
+def test_corner_without_a_name_fails(tmp_path, name):
+    path = tmp_path / "corners.toml"
+    named = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.5\ntemp = 25\n'
+    path.write_text(f'{named}\n[[corner]]\n{name}\nprocess = "ss"\nvdd = 0.5\ntemp = -40\n')
+    with pytest.raises(CharError, match=rf"{re.escape(str(path))}: \[\[corner\]\] entry 2 has no name"):
+        load_corners(path)
+
+
 # real ngspice runs on the test inverter
 
 def test_inverter_at_tt(tmp_path):
@@ -412,8 +439,18 @@ def test_inverter_at_tt(tmp_path):
         assert len(rows) == 5 and all(len(row) == 5 for row in rows)
         assert all(row[0] < row[-1] for row in rows), f"{table} must grow with load"
     slews = result["index"]["slew"]
-    assert slews[2] >= result["speed"] and slews == pytest.approx([slews[2] * step for step in (0.25, 0.5, 1, 2, 4)])
-    assert 0.2e-15 < result["capacitance"]["A"]["rise"] < 5e-15
+    assert slews[2] >= result["speed"] and slews == pytest.approx([slews[2] * step for step in (0.25, 0.5, 1, 2, 4)], rel=1e-5, abs=0)
+
+    # pin capacitance against the gate charge of XP and XN alone, plus the wiring on A
+    netlist = char_hand.read_netlist(CASES / "grt_inv.spice", "grt_inv")
+    hand = char_hand.measure(netlist, load("grt_inv", FUNCTIONS), TT, tmp_path / "hand", "Y", "A", {"A": 0})
+    rows = char_hand.capacitance_rows(result, hand, "A")
+    assert [row["agrees"] for row in rows] == [True, True], rows
+    assert rows[0]["devices"] == "XP XN" and rows[0]["wiring"] == 2e-16
+    for factor in (2, 0.5):
+        changed = copy.deepcopy(result)
+        changed["capacitance"]["A"] = {edge: value * factor for edge, value in result["capacitance"]["A"].items()}
+        assert [row["agrees"] for row in char_hand.capacitance_rows(changed, hand, "A")] == [False, False]
 
 
 def test_weak_inverter_misses_and_skips_the_grid(tmp_path):

@@ -279,5 +279,6 @@ def test_reduced_grid_tables_follow_the_index():
     [arc] = result["arcs"]
     assert arc["cell_rise"] == [[1e-7, 3e-7]]
     energy = 0.5 * (2e-15 - 1e-12 * 1e-6)
-    assert arc["rise_energy"][0] == pytest.approx([energy - deck.LOADS[0] * 0.25, energy - deck.LOADS[4] * 0.25])
-    assert arc["fall_energy"][0] == pytest.approx([energy, energy])
+    assert arc["rise_energy"][0] == pytest.approx([energy - deck.LOADS[0] * 0.25, energy - deck.LOADS[4] * 0.25],
+                                                rel=1e-9, abs=0)
+    assert arc["fall_energy"][0] == pytest.approx([energy, energy], rel=1e-9, abs=0)

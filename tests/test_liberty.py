@@ -151,16 +151,16 @@ def test_reader_converts_other_units():
     assert library["units"]["time"] == 1e-12 and library["units"]["capacitance"] == 1e-15
     cell = library["cells"]["gr_xor2_1"]
     assert cell["area"] == 13.7632
-    assert cell["leakage"] == pytest.approx(2.5e-9)
-    assert cell["pins"]["A"]["rise_capacitance"] == pytest.approx(1.9e-15)
+    assert cell["leakage"] == pytest.approx(2.5e-9, rel=1e-9, abs=0)
+    assert cell["pins"]["A"]["rise_capacitance"] == pytest.approx(1.9e-15, rel=1e-9, abs=0)
     arc = cell["pins"]["X"]["timing"][0]
     # index from the template, values from the table
-    assert arc["cell_rise"]["slew"] == pytest.approx([100e-12, 1000e-12])
-    assert arc["cell_rise"]["load"] == pytest.approx([1e-15, 10e-15])
-    assert arc["cell_rise"]["values"][0] == pytest.approx([400e-12, 900e-12])
-    assert arc["cell_rise"]["values"][1] == pytest.approx([700e-12, 1500e-12])
+    assert arc["cell_rise"]["slew"] == pytest.approx([100e-12, 1000e-12], rel=1e-9, abs=0)
+    assert arc["cell_rise"]["load"] == pytest.approx([1e-15, 10e-15], rel=1e-9, abs=0)
+    assert arc["cell_rise"]["values"][0] == pytest.approx([400e-12, 900e-12], rel=1e-9, abs=0)
+    assert arc["cell_rise"]["values"][1] == pytest.approx([700e-12, 1500e-12], rel=1e-9, abs=0)
     # energy unit is 1 mV x 1 fF = 1e-18 J
-    assert cell["pins"]["X"]["internal_power"][0]["rise_energy"]["values"][0][0] == pytest.approx(700e-18)
+    assert cell["pins"]["X"]["internal_power"][0]["rise_energy"]["values"][0][0] == pytest.approx(700e-18, rel=1e-9, abs=0)
 
 
 def test_opensta_and_yosys_read_both_libraries(built):
@@ -195,7 +195,7 @@ def test_opensta_delay_at_a_grid_point(built, tmp_path):
     assert len(found) == 2, done.stdout + done.stderr
     arcs = [arc for arc in expected["arcs"] if arc["pin"] == "A"]
     for value, kind in zip(found, ("cell_rise", "cell_fall")):
-        assert value * 1e-9 == pytest.approx(max(arc[kind][2][2] for arc in arcs), rel=1e-5)
+        assert value * 1e-9 == pytest.approx(max(arc[kind][2][2] for arc in arcs), rel=1e-5, abs=0)
     assert found[0] != pytest.approx(found[1], rel=0.05)
 
 

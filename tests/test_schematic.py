@@ -49,7 +49,7 @@ def test_every_accepted_notation():
     ("1meg", 1e6), ("1MEG", 1e6), ("2m", 2e-3), ("3k", 3e3), ("1mil", 25.4e-6), ("5", 5.0),
 ])
 def test_spice_number(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "u", "0.4x2", "fast", "1e", "0.42um", "--1"])

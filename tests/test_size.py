@@ -153,7 +153,7 @@ def test_balance_bad_input():
 # hand figures
 
 def test_hand_delay():
-    assert sizing.hand_delay(10e-15, 0.5, 10e-9) == pytest.approx(250e-9)
+    assert sizing.hand_delay(10e-15, 0.5, 10e-9) == pytest.approx(250e-9, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         sizing.hand_delay(10e-15, 0.5, 0.0)
 
@@ -162,7 +162,7 @@ def test_swept_delay_matches_constant_current():
     voltage = np.linspace(0, VDD, 51)
     current = np.full_like(voltage, -10e-9)
     assert sizing.swept_delay(10e-15, voltage, current, VDD, VDD / 2) == pytest.approx(
-        sizing.hand_delay(10e-15, VDD, 10e-9))
+        sizing.hand_delay(10e-15, VDD, 10e-9), rel=1e-9, abs=0)
 
 
 def test_swept_delay_linear_current():
@@ -170,7 +170,7 @@ def test_swept_delay_linear_current():
     voltage = np.linspace(0, VDD, 501)
     current = 1e-8 * voltage
     expected = 10e-15 / 1e-8 * math.log(2)
-    assert sizing.swept_delay(10e-15, voltage, current, VDD, VDD / 2) == pytest.approx(expected, rel=1e-3)
+    assert sizing.swept_delay(10e-15, voltage, current, VDD, VDD / 2) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_swept_delay_bad_input():
@@ -216,7 +216,7 @@ def test_read_levels(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, 0, LEVELS + f"{run.SENTINEL}\n")
     levels = sizing.read_levels(run.ngspice(tmp_path, tmp_path / "bench.spice"), range(2), ["X"])
     assert levels[1]["X"] == pytest.approx(0.4999)
-    assert levels[0]["IVPB"] == pytest.approx(1e-15)
+    assert levels[0]["IVPB"] == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -336,10 +336,10 @@ def synthetic_xor(tmp_path, slow_step, slow_delay):
 @pytest.mark.parametrize("slow_step, output", [(1, "rise"), (2, "fall")])
 def test_analyse_finds_the_slow_arc(tmp_path, slow_step, output):
     result = synthetic_xor(tmp_path, slow_step, 300e-9)
-    assert result["worst_delay"] == pytest.approx(300e-9, rel=1e-6)
-    assert result[f"worst_{output}"] == pytest.approx(300e-9, rel=1e-6)
+    assert result["worst_delay"] == pytest.approx(300e-9, rel=1e-6, abs=0)
+    assert result[f"worst_{output}"] == pytest.approx(300e-9, rel=1e-6, abs=0)
     other = "fall" if output == "rise" else "rise"
-    assert result[f"worst_{other}"] == pytest.approx(100e-9, rel=1e-6)
+    assert result[f"worst_{other}"] == pytest.approx(100e-9, rel=1e-6, abs=0)
     assert result["balance"] == pytest.approx(3.0, rel=1e-6)
     assert result["levels_ok"] and result["settled_ok"] and result["all_crossed"]
     assert result["highest_low"] == pytest.approx(1e-3)
@@ -587,7 +587,7 @@ def test_two_outputs_share_the_step_energy(tmp_path, reverse):
     shared = [arc for arc in result["arcs"] if len([step for step, _, _ in moves if step == arc["step"]]) == 2]
     assert len(shared) == 8 and all(arc["energy"] > 0 for arc in shared)
     total = sum(arc["energy"] for arc in result["arcs"])
-    assert result["energy"] == pytest.approx(total / 12, rel=1e-9)
+    assert result["energy"] == pytest.approx(total / 12, rel=1e-9, abs=0)
 
 
 def test_an_output_that_never_moves_is_a_miss(tmp_path):

@@ -120,9 +120,9 @@ def test_specify_triples_come_from_both_corners(built):
         key = (pin, {"~B": "!B"}.get(when))
         for (low, typ, high), kind in zip(edges, ("cell_rise", "cell_fall")):
             fast, slow_table = tt[key][kind], ss[key][kind]
-            assert low == pytest.approx(min(map(min, fast)), rel=PRINTED)
-            assert typ == pytest.approx(fast[2][2], rel=PRINTED)
-            assert high == pytest.approx(slow_table[2][2], rel=PRINTED)
+            assert low == pytest.approx(min(map(min, fast)), rel=PRINTED, abs=0)
+            assert typ == pytest.approx(fast[2][2], rel=PRINTED, abs=0)
+            assert high == pytest.approx(slow_table[2][2], rel=PRINTED, abs=0)
             # ranges as the Liberty files print them
             fast, slow_table = (library[key][kind]["values"] for library in timed)
             assert min(map(min, fast)) <= low <= typ <= max(map(max, fast))
@@ -148,8 +148,8 @@ def test_corner_without_timing_leaves_max_to_the_other(tmp_path):
     tt = json.loads((out / "char" / "tt_025C_0v50" / "gr_xor2_1.json").read_text())["arcs"][0]
     assert "where grapl__ss_n40C_0v50 has no timing" in paths["gr_xor2_1"].read_text()
     (low, typ, high), _ = specify_paths(paths["gr_xor2_1"].read_text())[("A", "X", None)]
-    assert (low, typ) == pytest.approx((min(map(min, tt["cell_rise"])), tt["cell_rise"][2][2]), rel=PRINTED)
-    assert high == pytest.approx(max(map(max, tt["cell_rise"])), rel=PRINTED)
+    assert (low, typ) == pytest.approx((min(map(min, tt["cell_rise"])), tt["cell_rise"][2][2]), rel=PRINTED, abs=0)
+    assert high == pytest.approx(max(map(max, tt["cell_rise"])), rel=PRINTED, abs=0)
 
 
 def table(values):

@@ -53,11 +53,13 @@ def load_corners(path=CORNERS):
     except tomllib.TOMLDecodeError as error:
         raise CharError("library", "every corner", f"{path}: {error}") from None
     entries = table.get("corner")
-    if not entries:
+    if not entries or not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise CharError("library", "every corner", f"{path}: no [[corner]] entry")
     found = {}
-    for entry in entries:
-        name = entry.get("name", "?")
+    for number, entry in enumerate(entries, start=1):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name.strip():
+            raise CharError("library", "every corner", f"{path}: [[corner]] entry {number} has no name")
         try:
             corner = Corner(name, entry["process"], entry["vdd"], entry["temp"])
         except KeyError as error:
