@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the cells turned up (B1 to B15). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the cells turned up (B1 to B16). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -146,7 +146,7 @@ Found while building
    * - B4
      - A check of each of the project's own tests against a planted bug in a copy found tests that could not fail. The tap and via stand-ins counted the labels of a one-label wire. The sizing run's extremes survived wrong picks, because every state had the same level and leakage. The lvtn.9 check's closest distance, the rule-table tolerance, the summed solver counts and the narrowest-placement choice were never compared with anything. pytest.approx's default absolute tolerance of 1e-12 let every leakage, charge and energy figure pass, and so hid a synthetic current wave that drew charge on a ramp before each edge. The review runner also ran the kit's decks on its own placements of kit cells.
      - high
-     - Each test now asserts the whole result, with unequal values in both orders, and figures under 1e-9 are compared with abs=0. The review cases 3 and 4 take their evidence from signoff runs.
+     - Each test now asserts the whole result, with unequal values in both orders. The review cases 3 and 4 take their evidence from signoff runs. The tests named in the covered-by column compare figures under 1e-9 with abs=0, but the characteriser's own tests and the Liberty reader's still used the default tolerance, so the capacitance, leakage and energy of tests/test_char.py and tests/test_char_hand.py, and the reader's femto and pico figures in tests/test_liberty.py, passed at zero, half or double. B16 fixes them.
      - tests/test_magic.py (whole node sets, five cut-away wires), tests/test_size.py (test_analyse_reports_every_extreme, forward and reversed), sim/review/test_lvtn_closest.py, tests/test_rules.py (offsets of 2e-6 and 5e-7 um), tests/test_cell_counts.py (separate solves of gr_xor2_1 with its two infeasible routings, and forced widths in both orders), tests/test_review_config.py.
    * - B5
      - At ss -40 C and 0.5 V our cells leak 0.2 to 0.6 fW per state, and ngspice's default gmin of 1e-12 S per node carries more than that. With gmin 1e-15 the leakage of gr_xor2_1 read 3 to 5 times the figure at 1e-18, and signoff's arcs check, run at its default gmin, failed every ss leakage state.
@@ -204,3 +204,8 @@ Found while building
      - None in the project: the plan is not ours to change. An A-B swap in gr_fa_dpl_1's layout would keep its logic and move its pin capacitances, which lvs would still catch.
      - Pending row grapl-spec:input_symmetry.
 
+   * - B16
+     - A read of the characteriser's tests and of the central stage found checks that could not fail. pytest.approx kept its 1e-12 absolute tolerance on capacitance, leakage and energy figures of a few fF, fW and fJ (B4). The speed check was tested only with equal settle transitions, so taking the smallest, the first or the last would have passed. A [[corner]] entry with no name was loaded as "?". The inverter's pin capacitance was held anywhere from 0.2 to 5 fF. The LEF test compared counts of rectangles, where "DIRECTION" lines also counted as "RECT". ``signoff run signoff/central.toml`` reported rebuilt as N/A, so stage 1 never compared the views it builds.
+     - medium
+     - Every figure under 1e-9 in tests/ and sim/ is compared with abs=0, apart from one energy test of the sizing analysis whose zero energies keep an absolute tolerance of 1e-21 J. The speed test has unequal transitions in both orders. A corner with no name fails, naming the file and the entry. The inverter's pin capacitance is compared with the gate charge of its two devices plus its wiring (sim/size/char_hand.py), within 0.7 to 1.4. The LEF test reads every li1 rectangle of PIN and OBS and requires each li1 shape of the layout to lie inside one. signoff/central.toml has [[rebuilt]] entries for the LEF and Verilog of the four drawn central cells and for both Liberty files.
+     - tests/test_planted.py applies a planted fault to a copy of the project for each repaired test (a factor of 2 in capacitance, leakage or energy, a unit slip of 1000 in the Liberty reader, a swapped sign, the smallest, first or last transition, a corner with no name, one li1 rectangle left out of the LEF) and requires that test to fail at its own assertion. Each of these faults passed the tests as they were before. ``signoff run signoff/central.toml --only rebuilt`` passes all 10 items (2026-12-20).
