@@ -208,4 +208,4 @@ Found while building
      - A read of the characteriser's tests and of the central stage found checks that could not fail. pytest.approx kept its 1e-12 absolute tolerance on capacitance, leakage and energy figures of a few fF, fW and fJ (B4). The speed check was tested only with equal settle transitions, so taking the smallest, the first or the last would have passed. A [[corner]] entry with no name was loaded as "?". The inverter's pin capacitance was held anywhere from 0.2 to 5 fF. The LEF test compared counts of rectangles, where "DIRECTION" lines also counted as "RECT". ``signoff run signoff/central.toml`` reported rebuilt as N/A, so stage 1 never compared the views it builds.
      - medium
      - Every figure under 1e-9 in tests/ and sim/ is compared with abs=0, apart from one energy test of the sizing analysis whose zero energies keep an absolute tolerance of 1e-21 J. The speed test has unequal transitions in both orders. A corner with no name fails, naming the file and the entry. The inverter's pin capacitance is compared with the gate charge of its two devices plus its wiring (sim/size/char_hand.py), within 0.7 to 1.4. The LEF test reads every li1 rectangle of PIN and OBS and requires each li1 shape of the layout to lie inside one. signoff/central.toml has [[rebuilt]] entries for the LEF and Verilog of the four drawn central cells and for both Liberty files.
-     - tests/test_planted.py applies a planted fault to a copy of the project for each repaired test (a factor of 2 in capacitance, leakage or energy, a unit slip of 1000 in the Liberty reader, a swapped sign, the smallest, first or last transition, a corner with no name, one li1 rectangle left out of the LEF) and requires that test to fail at its own assertion. Each of these faults passed the tests as they were before. ``signoff run signoff/central.toml --only rebuilt`` passes all 10 items (2026-12-20).
+     - tests/test_planted.py applies a planted fault to a copy of the project for each repaired test (a factor of 2 in capacitance, leakage or energy, a unit slip of 1000 in the Liberty reader, a swapped sign, the smallest, first or last transition, a corner with no name, one li1 rectangle left out of the LEF) and requires that test to fail at its own assertion. Applied to a copy of the project as it was before (commit b460578), each of these patches but the nameless corner's, whose code was then the product's own, passed the tests as they were. ``signoff run signoff/central.toml --only rebuilt`` passes all 10 items (2026-12-20).

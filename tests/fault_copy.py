@@ -23,13 +23,25 @@ def copy_package(folder):
     return folder
 
 
+def copy_project(folder):
+    """The package, its cells, benches, sign-off files and tests: enough to run any unit test."""
+    for name in ("grapl", "cells", "sim", "signoff", "tests"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    shutil.copy(ROOT / "pyproject.toml", folder)
+    return folder
+
+
+def apply_patch(folder, patch):
+    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
 def clean_and_patched(tmp_path_factory, patch):
     """Two copies of the package, the second with patch applied."""
     clean = copy_package(tmp_path_factory.mktemp("clean"))
-    faulty = copy_package(tmp_path_factory.mktemp("faulty"))
-    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=faulty,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    faulty = apply_patch(copy_package(tmp_path_factory.mktemp("faulty")), patch)
     return clean, faulty
 
 

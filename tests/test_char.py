@@ -413,6 +413,9 @@ def test_locked_corners_and_a_garbled_file(tmp_path):
         load_corners(garbled)
     with pytest.raises(CharError, match="no corners file"):
         load_corners(tmp_path / "none.toml")
+    garbled.write_text('corner = "tt"\n')
+    with pytest.raises(CharError, match="no \\[\\[corner\\]\\] entry"):
+        load_corners(garbled)
 
 
 @pytest.mark.parametrize("name", ["", 'name = ""', "name = 25"])
@@ -439,7 +442,8 @@ def test_inverter_at_tt(tmp_path):
         assert len(rows) == 5 and all(len(row) == 5 for row in rows)
         assert all(row[0] < row[-1] for row in rows), f"{table} must grow with load"
     slews = result["index"]["slew"]
-    assert slews[2] >= result["speed"] and slews == pytest.approx([slews[2] * step for step in (0.25, 0.5, 1, 2, 4)], rel=1e-5, abs=0)
+    assert slews[2] >= result["speed"]
+    assert slews == pytest.approx([slews[2] * step for step in (0.25, 0.5, 1, 2, 4)], rel=1e-5, abs=0)
 
     # pin capacitance against the gate charge of XP and XN alone, plus the wiring on A
     netlist = char_hand.read_netlist(CASES / "grt_inv.spice", "grt_inv")

@@ -1,12 +1,13 @@
 # Each repaired test fails at its own assertion on a copy of the project with its planted fault.
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from fault_copy import apply_patch, copy_project
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -51,22 +52,24 @@ PLANTED = [
      "assert not missing"),
 ]
 
-COPIED = ("grapl", "cells", "sim", "signoff", "tests")
-
-
-def planted_copy(folder, patch):
-    for name in COPIED:
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    shutil.copy(ROOT / "pyproject.toml", folder)
-    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(FAULTS / f"{patch}.patch")],
-                          cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 def failing_lines(output):
     """The source lines that pytest marks with '>' in its tracebacks."""
     return [line[1:].strip() for line in output.splitlines() if line.startswith(">")]
+
+
+def run_test(folder, test):
+    """pytest's exit code and output for one test of the copy in folder."""
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test], cwd=folder,
+                          env=environment, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def fails_at(code, output, assertion):
+    # exit 1 is "tests failed", where 2 to 5 are a usage error, an interrupt or no test collected
+    return code == 1 and any(line.startswith(assertion) for line in failing_lines(output))
 
 
 @pytest.mark.parametrize("patch", sorted({patch for patch, _, _ in PLANTED}))
@@ -77,17 +80,28 @@ def test_patch_says_it_is_a_test_bug(patch):
 @pytest.mark.parametrize("patch, test, assertion", PLANTED, ids=[f"{patch}-{test.split('::')[1]}"
                                                                for patch, test, _ in PLANTED])
 def test_planted_fault_fails_its_test(tmp_path, patch, test, assertion):
-    folder = planted_copy(tmp_path, patch)
-    environment = dict(os.environ, PYTHONPATH=str(folder))
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test], cwd=folder,
-                          env=environment, capture_output=True, text=True)
-    said = done.stdout + done.stderr
-    # exit 1 is "tests failed", where 2 to 5 are a usage error, an interrupt or no test collected
-    assert done.returncode == 1, said
-    assert any(line.startswith(assertion) for line in failing_lines(done.stdout)), said
+    folder = apply_patch(copy_project(tmp_path), FAULTS / f"{patch}.patch")
+    code, output = run_test(folder, test)
+    assert fails_at(code, output, assertion), output
+
+
+def test_unpatched_copy_passes_and_is_no_catch(tmp_path):
+    [(test, assertion)] = [(test, assertion) for patch, test, assertion in PLANTED if patch == "sizing_vpb_current_sign"]
+    code, output = run_test(copy_project(tmp_path), test)
+    assert code == 0 and not fails_at(code, output, assertion), output
+
+
+def test_missing_patch_or_unknown_test_fails(tmp_path):
+    folder = copy_project(tmp_path)
+    with pytest.raises(AssertionError, match="nokit_fault.patch"):
+        apply_patch(folder, FAULTS / "nokit_fault.patch")
+    code, output = run_test(folder, "tests/test_size.py::test_nokit")
+    assert code == 4 and not fails_at(code, output, "assert")
 
 
 def test_failing_lines_reads_only_marked_lines():
     output = "    def test():\n>       assert a == 1\nE       assert 2 == 1\n"
     assert failing_lines(output) == ["assert a == 1"]
     assert failing_lines("1 passed in 0.1s\n") == []
+    assert fails_at(1, output, "assert a == 1") and not fails_at(1, output, "assert b")
+    assert not fails_at(2, output, "assert a == 1")
