@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 VENV_STAMP = .venv/installed
 BUILD ?= build
 # The central cells, which CI judges first (signoff/central.toml). gr_fa_dpl_1, the fifth, is
-# left out until the generator can route it (signoff/pending).
+# left out until the generator draws it within its width budget (signoff/pending).
 CENTRAL := gr_xor2_1 gr_maj3_1 gr_ha_1 gr_fa_1
 CELLS ?= $(CENTRAL)
 CORNERS := tt_025C_0v50 ss_n40C_0v50

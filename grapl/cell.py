@@ -358,8 +358,13 @@ def check_devices(cell, sch):
             raise CellError(f"{cell}: {device.name}: a finger {width / 1000} um wide is {limit}")
 
 
-def generate(path, budgets, spacings=compact.SPACINGS):
-    """Place, route, compact and draw the cell whose schematic is at path."""
+def generate(path, budgets, spacings=compact.SPACINGS, settings=None):
+    """Place, route, compact and draw the cell whose schematic is at path.
+
+    settings (grapl.settings.Settings) names the routing model; without it the first is used.
+    """
+    if settings is not None and settings.routing == "second":
+        return generate_second(path, budgets, settings, spacings)
 
     sch = schematic.read(path)
     cell = sch.name
@@ -391,10 +396,59 @@ def generate(path, budgets, spacings=compact.SPACINGS):
     variants = decode_x.variants(compacted)
     shapes = [[shape for shape in element if chosen(shape, variants)] for element in shapes]
 
-    drawing = draw(cell, elements, shapes, xs, sites * SITE, routes, variants, choices)
+    drawing = draw(cell, elements, shapes, xs, sites * SITE, trunk_runs(routes), variants, choices)
     pins = {}
     for name in ports:
         pins[name] = [box for box in drawing.on("li1") if box.net == name]
+    return Layout(cell, drawing, sites * SITE, pins, counts, len(answer.nogoods) + 1, len(answer.nogoods),
+                  answer.placement)
+
+
+def generate_second(path, budgets, settings, spacings=compact.SPACINGS):
+    """Place, route, compact and draw a cell in the second routing model, within its width budget.
+
+    A row that routes but compacts wider than the budget goes back to placement as a nogood.
+    """
+    from grapl import cell2
+
+    sch = schematic.read(path)
+    cell = sch.name
+    check_devices(cell, sch)
+    ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
+    for port in sch.ports:
+        if port not in sch.nets() and port not in WELLS:
+            raise CellError(f"{cell}: port {port} reaches no device")
+
+    counts = {}
+    kept = {}
+
+    def accept(answer):
+        shapes, choices = cell2.element_shapes(answer.elements, answer.routes)
+        on_grid = cell2.pin_grid(choices)
+        widest, decode_width = compact.model(cell, shapes, on_grid, spacings=spacings, packed=False)
+        narrowest = solve(widest, budgets["compact"], confirm=True)
+        joint.tally(counts, "compact", narrowest)
+        if narrowest.cost > settings.width_sites:
+            counts["compact"].setdefault("refused_sites", []).append(narrowest.cost)
+            return f"compacts to {narrowest.cost} sites"
+        kept.update(shapes=shapes, choices=choices, on_grid=on_grid, narrowest=narrowest,
+                    fixed=decode_width.choices(narrowest))
+        return None
+
+    answer = joint.place_and_route(sch, ports, budgets, counts, kind="second", width_sites=settings.width_sites,
+                                   split=settings.split, accept=accept)
+    shapes, choices, narrowest = kept["shapes"], kept["choices"], kept["narrowest"]
+    compact_model, decode_x = compact.model(cell, shapes, kept["on_grid"], spacings=spacings, fixed=kept["fixed"])
+    compacted = solve(compact_model, budgets["compact"], confirm=True)
+    joint.tally(counts, "compact", compacted)
+    xs, sites = decode_x(compacted)
+    if sites != narrowest.cost:
+        raise CellError(f"{cell}: compact: packing gives {sites} sites, the width model {narrowest.cost}")
+    variants = decode_x.variants(compacted)
+    shapes = [[shape for shape in element if chosen(shape, variants)] for element in shapes]
+    drawing = draw(cell, answer.elements, shapes, xs, sites * SITE, cell2.trunk_runs(answer.routes), variants,
+                   choices)
+    pins = {name: [box for box in drawing.on("li1") if box.net == name] for name in ports}
     return Layout(cell, drawing, sites * SITE, pins, counts, len(answer.nogoods) + 1, len(answer.nogoods),
                   answer.placement)
 
@@ -403,7 +457,18 @@ def chosen(shape, variants):
     return shape.variant is None or variants[shape.variant[0]] == shape.variant[1]
 
 
-def draw(cell, elements, shapes, xs, width, routes, variants, choices):
+def trunk_runs(routes):
+    """(layer, first element, last element, y0, y1, net) of every routed net's trunk."""
+    found = []
+    for name, routed in sorted(routes.items()):
+        low, high = routed.span
+        y0, y1 = run_band(routed)
+        if high > low or routed.route.jumper:
+            found.append(("met1" if routed.route.jumper else "li1", low, high, y0, y1, name))
+    return found
+
+
+def draw(cell, elements, shapes, xs, width, trunks, variants, choices):
     d = Drawing(cell)
     um = 1000
 
@@ -452,12 +517,10 @@ def draw(cell, elements, shapes, xs, width, routes, variants, choices):
                    shape.y1 / um, shape.net)
 
     # trunks
-    for name, found in sorted(routes.items()):
-        low, high = found.span
-        y0, y1 = run_band(found)
-        layer = "met1" if found.route.jumper else "li1"
-        if high > low or found.route.jumper:
-            d.rect(layer, (xs[low] - HALF_LI) / um, y0 / um, (xs[high] + HALF_LI) / um, y1 / um, name)
+    for layer, low, high, y0, y1, name in trunks:
+        # a poly strap ends at the centres of the gates it joins
+        reach = 0 if layer == "poly" else HALF_LI
+        d.rect(layer, (xs[low] - reach) / um, y0 / um, (xs[high] + reach) / um, y1 / um, name)
 
     # npc, full width, over the edge band and every gate licon drawn (on poly, off diffusion)
     def touches(box, layer):

@@ -27,6 +27,10 @@ class Shape:
     runs: frozenset = frozenset()  # diffusion runs the shape belongs to or crosses
     band: tuple | None = None  # y range of its net's trunk, where the trunk joins it to its neighbours
     variant: tuple | None = None  # (choice, 0 or 1): drawn only where compaction picks that value
+    joins: frozenset = frozenset()  # further trunk bands that join it to its neighbours
+
+    def bands(self):
+        return ({self.band} if self.band is not None else set()) | set(self.joins)
 
 
 @dataclass(frozen=True)
@@ -39,13 +43,14 @@ class Spacing:
 
 
 SPACINGS = [
-    Spacing("poly.2", ("poly", None), ("poly", None), None),
+    Spacing("poly.2", ("poly", None), ("poly", None), "band"),
     Spacing("licon.2", ("licon", None), ("licon", None), None),
     Spacing("licon.11", ("licon", "diff"), ("poly", "gate"), None),
     Spacing("difftap.3", ("diff", None), ("diff", None), "runs"),
     Spacing("poly.4", ("poly", "gate"), ("diff", None), "runs"),
     Spacing("poly.4", ("poly", "field"), ("diff", None), "step"),
     Spacing("poly.4", ("poly", "pad"), ("diff", None), None),
+    Spacing("poly.4", ("poly", "strap"), ("diff", None), None),
     Spacing("licon.14", ("licon", "poly"), ("diff", None), None),
     Spacing("licon.9+psdm.5a", ("licon", "poly"), ("diff", "pdiff"), None),
     Spacing("li.3", ("li1", None), ("li1", None), "band"),
@@ -91,9 +96,9 @@ def matches(shape, selector):
     return shape.layer == layer and (kind is None or shape.kind == kind)
 
 
-def outside_band(shape):
+def outside_band(shape, band=None):
     pieces = []
-    low, high = shape.band
+    low, high = band or shape.band
     if shape.y0 < low:
         pieces.append((shape.y0, min(shape.y1, low)))
     if shape.y1 > high:
@@ -120,11 +125,19 @@ def pair_distance(left, right, spacing):
     if spacing.joined == "step" and left.runs & right.runs \
             and min(left.y1, right.y1) <= max(left.y0, right.y0):
         return None
-    if spacing.joined == "band" and left.net is not None and left.net == right.net \
-            and left.band is not None and left.band == right.band:
-        spans = [(a, b) for a in outside_band(left) for b in outside_band(right)]
-    else:
-        spans = [((left.y0, left.y1), (right.y0, right.y1))]
+    common = left.bands() & right.bands() if left.net is not None and left.net == right.net else set()
+    if spacing.joined == "band" and common:
+        # joined by a trunk: only the parts outside it are compared, through the trunk that asks least
+        distances = [_distance(left, right, value, [(a, b) for a in outside_band(left, band)
+                                                    for b in outside_band(right, band)])
+                     for band in sorted(common)]
+        if any(distance is None for distance in distances):
+            return None
+        return min(distances)
+    return _distance(left, right, value, [((left.y0, left.y1), (right.y0, right.y1))])
+
+
+def _distance(left, right, value, spans):
     best = None
     for first, second in spans:
         needed = gap(first, second, value)

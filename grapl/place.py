@@ -9,6 +9,7 @@ of columns that routing has proved it cannot serve come back as nogoods (grapl.j
 """
 
 from dataclasses import dataclass
+from itertools import product
 
 from grapl.model import Model, Not
 from grapl.shapes import nm
@@ -252,8 +253,25 @@ def weight_of(cells):
     return max(len(cells), len(cut_nets(cells))) + 1
 
 
-def model(cell: str, columns, nogoods=()):
-    """Build the placement model; nogoods holds the windows that routing has refused."""
+@dataclass(frozen=True)
+class Room:
+    """What the second routing model leaves a row: the levels each column's own gate contacts
+    leave free, the levels at a gap, and the most breaks the width budget holds."""
+    free: tuple  # by column index
+    gap_levels: int
+    max_breaks: int
+    met1_rows: int = 0  # levels left at a contact whose n and p straps are one net
+    access_rows: int = 0  # met1 rows that a pin's router pad keeps clear at its column
+    ports: frozenset = frozenset()
+
+
+def model(cell: str, columns, nogoods=(), room=None):
+    """Build the placement model; nogoods holds the windows that routing has refused.
+
+    Without room, the cost is the breaks and then the widest cut. With room (the second
+    routing model), any row that holds its counts and its break budget will do, so the model
+    asks only for one.
+    """
     cells = list(columns)
     if not cells:
         raise ValueError(f"{cell}: place: no columns")
@@ -375,8 +393,13 @@ def model(cell: str, columns, nogoods=()):
     # The floor is implied by the constraints above. Stated, it spares both solvers proving it.
     placement.linear([(1, broken) for broken in breaks], ">=", break_floor(cells))
 
-    weight = weight_of(cells)
-    placement.minimize([(weight, broken) for broken in breaks] + [(1, level) for level in levels])
+    if room is not None:
+        _room_constraints(placement, cells, room, breaks, left, right, crossing, at, nets, flip)
+        placement.minimize([])
+        weight = 0
+    else:
+        weight = weight_of(cells)
+        placement.minimize([(weight, broken) for broken in breaks] + [(1, level) for level in levels])
 
     def decode(solution):
         order = []
@@ -391,12 +414,149 @@ def model(cell: str, columns, nogoods=()):
         placed = [cells[index] for index in order]
         found = breaks_of(p, n)
         widest = max(cut_counts(placed), default=0)
-        cost = len(found) * weight + widest
+        cost = 0 if room is not None else len(found) * weight + widest
         if cost != solution.cost:
             raise SolveError(f"{cell}: place: the decoded row costs {cost}, the solvers {solution.cost}")
         return Placement(placed, p, n, found, cost, widest)
 
     return placement, decode
+
+
+def _room_constraints(placement, cells, room, breaks, left, right, crossing, at, nets, flip):
+    """The second routing model's counts (R18) and the width budget's break limit.
+
+    At a gate column, the nets with a terminal on each side and none at the column may number
+    no more than the levels its gate contacts leave free, and at a gap the nets crossing it no
+    more than the levels there. A net with a terminal at the column is charged by its own pad,
+    not counted again, so the condition refuses no row that routes.
+    """
+    count = len(cells)
+    if len(room.free) != count:
+        raise ValueError(f"{placement.cell}: place: room gives {len(room.free)} columns, the row has {count}")
+    placement.linear([(1, broken) for broken in breaks], "<=", room.max_breaks)
+    for position, crosses in crossing.items():
+        if len(crosses) > room.gap_levels:
+            placement.linear([(1, cross) for cross in crosses], "<=", room.gap_levels)
+    # A contact whose n and p straps are one net is filled in li1 from strap to strap, so the
+    # nets crossing it take met1, and where that net is a port with no other column, its pin's
+    # router pad takes access_rows of them as well.
+    for index, column in enumerate(cells):
+        if column.p is None or column.n is None:
+            continue
+        for side, cut_of in ((0, lambda position: position - 1), (1, lambda position: position)):
+            for p_flip, n_flip in product((0, 1), repeat=2):
+                net = oriented(column.p, p_flip)[side]
+                if net != oriented(column.n, n_flip)[side] or net in RAILS:
+                    continue
+                alone = net in room.ports and sum(net in other.nets() for other in cells) == 1
+                limit = room.met1_rows - (room.access_rows if alone else 0)
+                others = [other for other in nets if other != net]
+                if len(others) <= limit:
+                    continue
+                flips = [flip["p", index] if p_flip else Not(flip["p", index]),
+                         flip["n", index] if n_flip else Not(flip["n", index])]
+                for position in range(count):
+                    cut = cut_of(position)
+                    if not 0 <= cut < count - 1:
+                        continue
+                    placement.linear([(1, cross) for other, cross in zip(nets, crossing[cut]) if other != net],
+                                     "<=", limit, only_if=[at[index, position]] + flips)
+
+    # A split column whose fingers pass the same two nets must not cross them. Its gate pads
+    # fill the three li1 tracks, so the two nets would have to swap rows in met1 at the column.
+    for index, column in enumerate(cells):
+        if not column.split:
+            continue
+        if {column.p.left, column.p.right} == {column.n.left, column.n.right}:
+            for p_flip in (0, 1):
+                for n_flip in (0, 1):
+                    if oriented(column.p, p_flip) != oriented(column.n, n_flip):
+                        placement.clause([Not(flip["p", index]) if p_flip else flip["p", index],
+                                          Not(flip["n", index]) if n_flip else flip["n", index]])
+
+    # at a gate column: every net with a terminal on each side and none at the column, a net
+    # on the column's own diffusion having its terminal at that side
+    through = {}
+    for net in nets:
+        for position in range(1, count - 1):
+            literal = placement.bool(f"through_{net}_{position}")
+            placement.clause([Not(left[net, position - 1]), Not(right[net, position]), literal])
+            through[net, position] = literal
+    for index, column in enumerate(cells):
+        gates = {finger.gate for finger in (column.p, column.n) if finger is not None}
+        rows = [row for row in ROWS if column.finger(row) is not None]
+        for flips in product((0, 1), repeat=len(rows)):
+            sides = [oriented(column.finger(row), flipped) for row, flipped in zip(rows, flips)]
+            on_left = {side[0] for side in sides} - set(RAILS)
+            on_right = {side[1] for side in sides} - set(RAILS)
+            condition = [flip[row, index] if flipped else Not(flip[row, index]) for row, flipped in zip(rows, flips)]
+            for position in range(count):
+                fixed = 0
+                terms = []
+                for net in sorted((set(nets) | on_left | on_right) - gates):
+                    if net in on_left and net in on_right:
+                        fixed += 1
+                    elif net in on_left:
+                        if position < count - 1 and (net, position) in right:
+                            terms.append(right[net, position])
+                    elif net in on_right:
+                        if position > 0 and (net, position - 1) in left:
+                            terms.append(left[net, position - 1])
+                    elif 0 < position < count - 1:
+                        terms.append(through[net, position])
+                limit = room.free[index] - fixed
+                if len(terms) <= limit:
+                    continue
+                placement.linear([(1, term) for term in terms], "<=", limit,
+                                 only_if=[at[index, position]] + condition)
+
+
+def passing(order, p, n):
+    """For each gate column of a placed row, the nets with a terminal on each side of it and none
+    at it: a column's own diffusion net has its terminal on that side, and its gate nets are
+    at the column."""
+    found = []
+    for position, column in enumerate(order):
+        left = set().union(*(other.nets() for other in order[:position]))
+        right = set().union(*(other.nets() for other in order[position + 1:]))
+        sides = [side for side in (p[position], n[position]) if side is not None]
+        left |= {side[0] for side in sides}
+        right |= {side[1] for side in sides}
+        gates = {finger.gate for finger in (column.p, column.n) if finger is not None}
+        found.append(sorted((left & right) - gates - set(RAILS)))
+    return found
+
+
+def room_faults(order, p, n, free, room):
+    """Where a placed row breaks the second model's counts: (kind, position, count, limit) for
+    each column, gap and one-net contact over its limit, in order along the row. free gives
+    each column's free levels by name; p and n are the oriented fingers, as in Placement."""
+    faults = []
+    for position, (column, through) in enumerate(zip(order, passing(order, p, n))):
+        if len(through) > free[column.name]:
+            faults.append(("column", position, len(through), free[column.name]))
+    counts = cut_counts(order)
+    for position, crossing in enumerate(counts):
+        if crossing > room.gap_levels:
+            faults.append(("gap", position, crossing, room.gap_levels))
+    nets = set(cut_nets(order))
+    for position, column in enumerate(order):
+        if p[position] is None or n[position] is None:
+            continue
+        if column.split and set(p[position]) == set(n[position]) and p[position] != n[position]:
+            faults.append(("crossed", position, 2, 0))
+        for side, cut in ((0, position - 1), (1, position)):
+            net = p[position][side]
+            if net != n[position][side] or net in RAILS or not 0 <= cut < len(order) - 1:
+                continue
+            alone = net in room.ports and sum(net in other.nets() for other in order) == 1
+            limit = room.met1_rows - (room.access_rows if alone else 0)
+            left = set().union(*(other.nets() for other in order[:cut + 1]))
+            right = set().union(*(other.nets() for other in order[cut + 1:]))
+            crossing = len((left & right & nets) - {net})
+            if crossing > limit:
+                faults.append(("contact", position, crossing, limit))
+    return sorted(faults, key=lambda fault: (fault[1], fault[0]))
 
 
 def _nogood_clauses(nogood, index_of, successor, flip, at, left, right, count, cell):
@@ -442,7 +602,8 @@ def _nogood_clauses(nogood, index_of, successor, flip, at, left, right, count, c
 
 
 def place(schematic, budget=DEFAULT_BUDGET, nogoods=(), pairable=None, floor=None, confirm=False,
-          splittable=None):
-    placement, decode = model(schematic.name, columns(schematic, pairable, splittable), nogoods)
+          splittable=None, room=None):
+    cells = columns(schematic, pairable, splittable)
+    placement, decode = model(schematic.name, cells, nogoods, room(cells) if room else None)
     solution = solve(placement, budget, floor=floor, confirm=confirm)
     return decode(solution), solution

@@ -30,7 +30,7 @@ class Strip:
 
 @dataclass
 class Element:
-    kind: str  # "contact" or "gate"
+    kind: str  # "contact", "gate" or "feed"
     strips: dict = field(default_factory=dict)  # row -> Strip
     column: place.Column | None = None
     runs: dict = field(default_factory=dict)  # row -> run crossed by the gate
@@ -44,8 +44,12 @@ class Row:
     n: list
 
 
-def elements_of(placement):
-    """Contact and gate columns left to right, with breaks split into two contact columns."""
+def elements_of(placement, feeds=False):
+    """Contact and gate columns left to right, with breaks split into two contact columns.
+
+    With feeds, an empty feed-through column stands between the two, where a net of the second
+    routing model may change level.
+    """
     result = []
     current = {"n": None, "p": None}
     count = {"n": 0, "p": 0}
@@ -83,9 +87,13 @@ def elements_of(placement):
                     current[row] = None
                 if right is not None:
                     starting.strips[row] = Strip(row, right, new_run(row), start=True)
-            if any(left is not None for left, _ in facing.values()):
+            ends = any(left is not None for left, _ in facing.values())
+            starts = any(right is not None for _, right in facing.values())
+            if ends:
                 result.append(ending)
-            if any(right is not None for _, right in facing.values()):
+            if feeds and ends and starts:
+                result.append(Element("feed"))
+            if starts:
                 result.append(starting)
 
         if slot < len(columns):
@@ -247,7 +255,7 @@ def outside_of(placement, start, end, info):
     return Outside(enters_left, enters_right, dropped, elsewhere)
 
 
-def window(placement, start, end, flips=None):
+def window(placement, start, end, flips=None, feeds=False):
     """The elements of the columns at positions start to end, with their fingers turned as
     placed or, where flips gives them, as (p flip, n flip) relative to the placement."""
     p = list(placement.p[start:end + 1])
@@ -257,4 +265,4 @@ def window(placement, start, end, flips=None):
             p[offset] = p[offset][::-1]
         if n_flip and n[offset]:
             n[offset] = n[offset][::-1]
-    return elements_of(Row(placement.order[start:end + 1], p, n))
+    return elements_of(Row(placement.order[start:end + 1], p, n), feeds)

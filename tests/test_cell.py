@@ -251,9 +251,19 @@ def test_a_split_column_that_cannot_hold_its_contacts_is_refused():
         contacts_of(column)
 
 
-@pytest.mark.xfail(reason="listed miss: a DPL XOR with two split-poly columns does not route in 10 rounds; "
-                          "each split column fills all three li1 tracks", raises=cell.CellError, strict=True)
+@pytest.mark.xfail(reason="listed miss: in the first routing model a DPL XOR with two split-poly columns does "
+                          "not route in 10 rounds; each split column fills all three li1 tracks",
+                   raises=cell.CellError, strict=True)
 def test_a_dpl_xor_with_two_split_columns_routes():
     from grapl import joint, schematic
     sch = schematic.read(CASES / "dpl_xor2.spice")
     joint.place_and_route(sch, ["A", "B", "X"], BUDGETS, {}, rounds=10)
+
+
+def test_the_dpl_xor_routes_in_the_second_model():
+    from grapl import settings
+    found = settings.load("dpl_xor2", CASES / "settings.toml")
+    assert found.routing == "second"
+    layout = cell.generate(CASES / "dpl_xor2.spice", found.budgets, settings=found)
+    assert layout.width <= found.width_sites * 460
+    assert [column.name for column in layout.placement.order if column.split]

@@ -84,8 +84,10 @@ def test_a_refused_row_becomes_a_nogood(monkeypatch):
 
 def test_a_cell_no_row_routes_fails_on_the_last_unsat_placement(monkeypatch):
     monkeypatch.setattr(route, "options", without("met1"))
-    with pytest.raises(cell.CellError, match=r"^gr_xor2_1: no placement routes: gr_xor2_1: place: z3: unsat "
-                                             r"at the last bound \d+ with \d+ routing nogoods \(z3 and cp-sat agree\)$"):
+    with pytest.raises(joint.Unroutable, match=r"^gr_xor2_1: proved: no row in the first routing model routes: "
+                                               r"gr_xor2_1: place: z3: unsat at the last bound \d+, with \d+ nogoods "
+                                               r"\(z3 and cp-sat agree\); place \d+ solved and 1 infeasible, \d+ rlimit, "
+                                               r"\d+ conflicts; route \d+ solved and \d+ infeasible"):
         cell.generate(CELLS / "gr_xor2_1.spice", BUDGETS)
 
 
@@ -96,8 +98,8 @@ def test_the_rounds_are_a_count(monkeypatch, rounds, routes):
     sch = schematic.read(CELLS / "gr_xor2_1.spice")
     counts = {}
     if not routes:
-        with pytest.raises(cell.CellError, match=f"^gr_xor2_1: budget of {rounds} placement rounds spent "
-                                                 f"with {rounds} routing nogoods$"):
+        with pytest.raises(joint.Undecided, match=f"^gr_xor2_1: undecided: {rounds} placement rounds spent "
+                                                  f"with {rounds} nogoods; place {rounds} solved and 0 infeasible"):
             joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)
     else:
         answer = joint.place_and_route(sch, ports_of(sch), BUDGETS, counts, rounds)

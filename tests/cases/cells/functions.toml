@@ -42,3 +42,7 @@ outputs = { X = "A^B" }
 [split_pass]
 inputs = ["A", "S", "T"]
 outputs = { Z = "!(A&(S|!T))" }
+
+[strap_tg2]
+inputs = ["A", "S", "T"]
+outputs = { Z = "!(A&(S|!T))" }

@@ -34,14 +34,14 @@ gr_fa_dpl_1, the double pass-transistor adder, has its schematic and sizing (cel
 
 | path | contents |
 | --- | --- |
-| grapl/ | rule table, layers, primitives (devices, vias, taps), .mag, LEF, Liberty and Verilog writers, schematic reader, the placement, routing and compaction models and their solver wrapper, the row template and the cell generator |
+| grapl/ | rule table, layers, primitives (devices, vias, taps), .mag, LEF, Liberty and Verilog writers, schematic reader, the placement, routing (two models) and compaction models and their solver wrapper, each cell's generator settings, the row template and the cell generator |
 | grapl/char/ | the characteriser: decks, the ngspice runner and the results it writes (doc/characterisation.md) |
-| cells/ | cell schematics (the LVS reference), cells/functions.toml with each cell's Boolean function, and cells/prim/ for the primitives |
+| cells/ | cell schematics (the LVS reference), cells/functions.toml with each cell's Boolean function, cells/settings.toml with each cell's routing model, width budget and solver budgets, and cells/prim/ for the primitives |
 | lef/, lib/, verilog/ | committed LEF, Liberty (one file per corner) and Verilog, held equal to build/ by `signoff run` |
 | doc/ | datasheets (doc/cells), the generator and characterisation notes and the design review table |
 | signoff/ | sign-off configurations, the locked corners and limits, and the pending list |
 | sim/ | sizing and review benches |
-| scripts/ | the CI stage timer and the characterisation benchmark (scripts/char_bench) |
+| scripts/ | the CI stage timer, the characterisation benchmark (scripts/char_bench) and the printer of settings rows from a build's solve counts (scripts/budget_table) |
 | tests/ | unit tests; tests/cases holds our inputs, tests/faults the planted-fault patches |
 
-The row template, routing channel and solver models are described in doc/generator.md.
+The row template, the two routing models and the solver models are described in doc/generator.md.

@@ -55,7 +55,7 @@ Such a column needs two gate contacts one above the other. Their poly pads lie a
 | 0.42, 0.42 um | 0.93 um | 1.42 um | 0.49 um |
 | 0.42, 0.43 um | 0.93 um | 1.41 um | 0.48 um |
 
-The n and p finger widths may therefore add up to 0.85 um at most, and wider pairs stay in columns of their own. The contacts do not move with their nets' runs. The n gate reaches the lowest track or met1 over the n row, and the p gate the two upper tracks or met1 over the p row, so a split column fills all three li1 tracks at its x and every other net must pass it in met1. tests/cases/cells/split_pass.spice has one such column and passes signoff's drawn checks in tests/cases/cells/generator.toml. A DPL XOR with two of them (tests/cases/cells/dpl_xor2.spice) does not route, and stays in tests/test_cell.py as a listed miss. The DPL adder has eight of them in 13 columns, and even a grid model that lets a net change level at any column refuses its first rows (the design review, row B13), so the adder needs more routing room than the row gives today.
+The n and p finger widths may therefore add up to 0.85 um at most, and wider pairs stay in columns of their own. The contacts do not move with their nets' runs. The n gate reaches the lowest track or met1 over the n row, and the p gate the two upper tracks or met1 over the p row, so a split column fills all three li1 tracks at its x and every other net must pass it in met1. tests/cases/cells/split_pass.spice has one such column and passes signoff's drawn checks in tests/cases/cells/generator.toml. In the first routing model a DPL XOR with two of them (tests/cases/cells/dpl_xor2.spice) does not route, which stays in tests/test_cell.py as a listed miss, and the DPL adder, with eight of them in 13 columns, does not route either (the design review, rows B12 and B13). Cells like these take the second routing model (below).
 
 ## Gate contacts
 
@@ -121,6 +121,47 @@ Our met1 lies on the three channel tracks and the two rows only, and the LEF lis
 | gr_fa_1 | 25 % | 28 % | 28 % | 28 % | 34 % | 42 % |
 
 No track is free across the whole of gr_xor2_1 or gr_fa_1, so a block routes over them on met2 and above.
+
+## The second routing model
+
+Pass-transistor cells take their inputs on gates and on diffusion, and every split-poly column fills the three li1 tracks of the first model. The second model gives them more room. Each cell names its model in cells/settings.toml, so the choice is written down and never follows an unsat answer. The static CMOS cells keep the first model, and tests/test_static_cells.py rebuilds them at 9, 11, 15 and 22 sites.
+
+| level | y (um) | layer |
+| --- | --- | --- |
+| channel tracks | 0.85, 1.19, 1.53 | li1 |
+| router rows | 0.51, 0.85, 1.19, 1.53, 1.87, 2.21 | met1 |
+
+Every level lies on the block router's grid, so a change from li1 to met1 at 0.85, 1.19 or 1.53 um is one mcon with no level lost beside it. A net runs from its leftmost to its rightmost held terminal, on one level in each gap between neighbouring elements, and may change level at any element: a contact column, a gate column, or the empty feed-through column that the second model puts at every break. Wherever a net has a terminal, a pin or a change of level, one vertical piece of li1 joins them all, with an mcon at each met1 level it meets. A change between two met1 rows at an element where the net has no terminal or pin may instead be a met1 jog, which fills every row between them at that element.
+
+Two li1 pieces of different nets at one element conflict where their extents, each grown by half of li.3, overlap. The places of an element are therefore the grown lower ends of every piece that may stand there (straps, gate pads at each licon height they may take, pin bars and level crossings), and a piece fills every place within its grown extent. At most one net fills each li1 place and each met1 row at an element. Via pads on neighbouring met1 rows would be only 0.11 um apart (and their mcons 0.17 um, under ct.2's 0.19 um), so at one element at most one via stands on each pair of neighbouring rows. A pin is an li1 bar over two neighbouring router rows at one of the port's terminal columns, and the router's pad at its access row keeps every met1 row within 0.4 um clear at that column, as in the first model.
+
+A gate contact may sit at either end of its reach or at any level between. Neighbouring split-poly columns whose gates in one row are on one net may be joined by a poly strap at the licons' height (0.93 um for the n gates of 0.42 um fingers, 1.42 um for the p gates), which keeps poly.4 from both columns' diffusion and poly.2 from their other pads. A gate joined to a neighbour that has a licon needs none of its own, and the net's run then ends at its last gate with a licon. grapl/route2.py builds the model, and grapl/cell2.py turns the routed row into shapes: each trunk and via pad is joined to the same net's shapes in the neighbouring elements through the band of its level, so compaction compares them only outside it.
+
+Routing in the second model asks only for a routing, not the best one. With an objective of vias and jogs, CP-SAT had not proved the optimum of one routed row of the DPL adder within 2,000,000 conflicts (810 s, a probe on 2026-12-20), where the question without one is answered within a second.
+
+### Placement in the second model
+
+Placement asks for any row that holds three conditions, with no cost to prove, and z3 confirms CP-SAT's row against its own encoding. Each condition is necessary, so it refuses no row that routes.
+
+- At a gate column, the nets with a terminal on each side of it and none at it number no more than the levels its own gate contacts leave free: 6 at a split-poly column, 7 or 8 at a column on one gate, depending on how many tracks its licon must fill. A net on the column's own diffusion has its terminal at that side. At a contact whose n and p straps are one net, the nets crossing it number no more than the six met1 rows, or four where that net is a port with no other column, whose pin's router pad takes two more rows. At a gap the nets crossing it number no more than the nine levels.
+- A split-poly column whose two fingers pass the same two nets (a transmission gate) does not cross them. Its pads fill the three li1 tracks, so the two nets would have to swap rows in met1 at the column.
+- The sum of least pitches fits the cell's width budget (width_sites in its settings). Gates of one run stand at least poly.2 apart, a break puts licon.11, a contact and licon.5c of diffusion on each side of difftap.3, and each edge takes the same to half of difftap.3. The budget gives the most breaks a row may have.
+
+The first rows asked for keep two more levels free at every gate column than the counts ask (SPARE_LEVELS in grapl/joint.py), which in probes routed at the first row where the counts alone took dozens. Once no such row is left, placement is asked with the counts alone. A row that routes is compacted at once, and a row wider than the budget goes back to placement as a nogood of the whole row. The loop ends in one of three ways, each named in the build's error:
+
+| end | when | error |
+| --- | --- | --- |
+| routed | a row routes within the budget | none |
+| proved | placement with the counts alone is unsat | CELL: proved: no row within N sites routes, with the nogoods and the counts |
+| undecided | 60 rounds, or a solver budget spent | CELL: undecided, with the rounds, the nogoods and the counts |
+
+Undecided is never read as a proof. On failure the build still writes build/solve/CELL.json, with the result and the solve counts.
+
+The split-poly pairing is a setting of the cell (split, true unless given), not yet a choice inside the placement model. gr_fa_dpl_1 without it is 19 columns with at least 7 breaks, and its least width with 6 or more breaks is over its 27 sites, so the counts alone refuse that form.
+
+### Solver budgets
+
+cells/settings.toml holds, for every cell and for each of its place, route and compact models, the largest single solve that a named build measured (z3 rlimit and CP-SAT conflicts) and the budget the build passes to the solvers. Each budget is three times its measure, rounded up to two significant figures, and never under 1,000,000 rlimit and 1,000 conflicts. grapl/settings.py refuses a table whose budgets differ from that rule, and tests/test_static_cells.py rebuilds the four static cells and compares their largest solves with the table. `.venv/bin/python scripts/budget_table` prints the rows from the build's solve counts.
 
 ## Compaction
 
