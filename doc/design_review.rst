@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), and what building the cells turned up (B1 to B16). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), what building the cells turned up (B1 to B17), and the cases of the routing-room review (R18 to R22). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -187,12 +187,12 @@ Found while building
      - A 26-device DPL adder was 19 columns, because fingers paired only by equal gate net, and z3 spent its 60 M rlimit climbing from a bound that ignored forced breaks (plan review P3). With split-poly columns paired by a shared net alone it was 15 columns, because the carry pfets took the sum nfets of their gates. CP-SAT on one thread did not prove that row's optimum within 60,000 conflicts (``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20), and in a probe z3 spent 600 M rlimit at bound 85 without proving it.
      - high
      - An n and a p finger on different gate nets share a split-poly column where both contacts fit (0.85 um of finger width in all, doc/generator.md). A p finger first takes an n finger that passes the same two nets on another gate (a transmission gate), else one of its own gate, and only then a split partner that shares one net. The adder is then 13 columns, the least its fingers allow. The model states a lower bound on the breaks (trail covers of each kind of column). z3 confirms CP-SAT's optimum by checking CP-SAT's row first, then proving the bound below. The 13-column row is placed and proved within the budget, which is now 150,000 CP-SAT conflicts and 60 M rlimit. Its placements after routing nogoods are harder: in ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20 the first two rows (costs 47 and 48) were proved and did not route, and the third was not proved within 150,000 conflicts.
-     - tests/test_place.py::test_dpl_adder_within_budget (cost 47, 49,836 CP-SAT conflicts and 21,268,582 rlimit in 2 z3 calls, on 2026-12-20), the pairing tests (a transmission gate before a gate pair and a gate pair that shares a net first, each in both orders; a split pair needs a shared net and room), the trail-cover and floor tests, tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass.
+     - tests/test_place.py::test_dpl_adder_within_budget (cost 47, 49,836 CP-SAT conflicts and 21,268,582 rlimit in 2 z3 calls, on 2026-12-20), the pairing tests (a transmission gate before a gate pair and a gate pair that shares a net first, each in both orders; a split pair needs a shared net and room), the trail-cover and floor tests, tests/test_solve.py (z3 takes the row it confirms, and searches on its own when the row breaks the model or costs more), tests/test_cell.py (split_pass: two contacts 0.49 um apart, pads 0.27 um tall), ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` passing split_pass. gr_fa_dpl_1 now takes the second routing model, where placement asks for any row within the counts and proves no optimum: in ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20 every one of its 60 placements was answered, the largest within 155,878 CP-SAT conflicts and 181,034 rlimit (row B17).
    * - B13
      - The DPL adder does not route. A split-poly column fills all three li1 tracks at its x, so every other net must pass it in met1, and the adder has eight of them. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads for every model) all 60 rows of the 13-column form were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. Earlier probes on the 15- and 19-column forms, with breaks alone as the cost or with the widest cut held to 5 or 6 nets, were refused in the same way. A 10-device DPL XOR (tests/cases/cells/dpl_xor2.spice) does not route with its two split columns in 60 rounds, and without them routed only at the 35th row, 14 sites wide. Later probes on the same day (one-off scripts with CP-SAT on eight threads and a time limit, not committed) asked whether a richer router would do. Pairing the carry devices by gate (both `x_n` fingers in one column, both `x` fingers in another) keeps 13 columns with six of them split. With that pairing the generator's loop refused its first 30 rows with today's router, with a router that also lets a terminal reach its run through an mcon and a met1 riser, and with one that also lets a net change level at up to two of its terminals. The refused windows included the two carry columns alone and a lone output inverter with four nets passing it. A grid model then gave each net any tree of li1 on the three tracks, met1 on the five levels and vias at any column, with connectivity as a flow and no pins to keep. Each gate pad could sit on any track within its reach, and at the end of its reach where no track lies within it. It proved each of the first three rows infeasible in the 13-column form as the generator pairs it (cost 47) and in the form paired by gate (cost 75), and one of three rows of the 19-column form with no split column, where the other two were undecided after 300 s. The same model routes the 10-device DPL XOR (dpl_xor2) at its first row within 11 s, where the generator refuses 60 rows, but with an empty column after every element the adder's first row was still undecided after 1,200 s. The model does not scale as it stands: on the rows that the generator routes, it found a routing for gr_xor2_1 and gr_maj3_1 within a second and none for gr_fa_1 within 300 s.
      - high
-     - None yet. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and the gate contacts of a split column cannot move. A router that changes level at any column might route the DPL XOR, which the grid model routes with no pins to keep, but it would not route the adder's first rows, which the grid model refuses. The adder needs more routing room than the template gives today. Candidates are empty columns where nets can change level, met1 between the five levels, and met2. In the grid model the adder's first row was undecided after 1,200 s with the empty columns and after 600 s with met2 on the same five levels, and met1 between the levels has not been tried. gr_fa_dpl_1 has its schematic, sizing and a placement within budget, but no layout. The transmission-gate and CPL adders are not tried yet.
-     - tests/test_cell.py::test_a_dpl_xor_with_two_split_columns_routes, a listed miss (xfail, strict). gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
+     - The second routing model (doc/generator.md, rows R18 to R22 below): li1 tracks and met1 rows on the router's grid, changes of level at any element, met1 jogs, poly straps and feed-through elements at breaks. The DPL XOR routes in it at its second row, 17 sites wide, and passes signoff's drawn checks. The adder does not fit its width budget yet (row B17). What follows is the first model as it was. The router gives each net one run on one of eight levels (three li1 tracks, three met1 tracks, met1 over each row), and the gate contacts of a split column cannot move. A router that changes level at any column might route the DPL XOR, which the grid model routes with no pins to keep, but it would not route the adder's first rows, which the grid model refuses. The adder needs more routing room than the template gives today. Candidates are empty columns where nets can change level, met1 between the five levels, and met2. In the grid model the adder's first row was undecided after 1,200 s with the empty columns and after 600 s with met2 on the same five levels, and met1 between the levels has not been tried. gr_fa_dpl_1 has its schematic, sizing and a placement within budget, but no layout. The transmission-gate and CPL adders are not tried yet.
+     - tests/test_cell.py::test_a_dpl_xor_with_two_split_columns_routes, a listed miss of the first model (xfail, strict), and test_the_dpl_xor_routes_in_the_second_model. ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` on 2026-12-20 passes dpl_xor2 (17 sites) and strap_tg2 (8 sites, with two poly straps) with the library cells. gr_fa_dpl_1's pending rows in grapl.toml and central.toml, with row B17.
    * - B14
      - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so the central configuration cannot share grapl.toml's block.
      - medium
@@ -209,3 +209,48 @@ Found while building
      - medium
      - Every figure under 1e-9 in tests/ and sim/ is compared with abs=0, apart from one energy test of the sizing analysis whose zero energies keep an absolute tolerance of 1e-21 J. The speed test has unequal transitions in both orders. A corner with no name fails, naming the file and the entry. The inverter's pin capacitance is compared with the gate charge of its two devices plus its wiring (sim/size/char_hand.py), within 0.7 to 1.4. The LEF test reads every li1 rectangle of PIN and OBS and requires each li1 shape of the layout to lie inside one. signoff/central.toml has [[rebuilt]] entries for the LEF and Verilog of the four drawn central cells and for both Liberty files.
      - tests/test_planted.py applies a planted fault to a copy of the project for each repaired test (a factor of 2 in capacitance, leakage or energy, a unit slip of 1000 in the Liberty reader, a swapped sign, the smallest, first or last transition, a corner with no name, one li1 rectangle left out of the LEF) and requires that test to fail at its own assertion. Applied to a copy of the project as it was before (commit b460578), each of these patches but the nameless corner's, whose code was then the product's own, passed the tests as they were. ``signoff run signoff/central.toml --only rebuilt`` passes all 10 items (2026-12-20).
+   * - B17
+     - gr_fa_dpl_1 does not fit its width budget in the second routing model. ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20, with the budgets of cells/settings.toml, ended undecided after 60 rounds and 60 nogoods: 39 rows did not route, each giving a window nogood, and 21 routed but compacted to 37 to 42 sites against 27, each going back as a nogood of the whole row. Every placement kept the two spare levels, so placement with the counts alone was never asked and nothing is proved. The solves took 10,501,920 rlimit and 1,624,240 CP-SAT conflicts over 60 placements, 241,019,683 rlimit and 190,291 conflicts over 279 routings and 367 proofs of refusal, and 15,642,506 rlimit over 21 width proofs. The rows are wide because routing asks for any routing, which leaves vias, jogs and vertical pieces at most elements, and because placement takes rows with many breaks (four to nine in the probes), each of which adds two contacts and a feed-through element. In the drawn row of a probe, 51 elements stood 0.2 to 0.73 um apart, held mostly by m1.2 and li.3 between neighbouring elements.
+     - high
+     - None yet. In probes on 2026-12-20 an objective of vias and jogs was not proved by CP-SAT within 2,000,000 conflicts on one routed row, and placements held to four breaks or fewer took up to 201,588 conflicts each, none of them routed when the probe was stopped, while a routed row with at most three breaks compacted to 42 sites. Candidates are a least width that counts the 0.54 um between neighbouring split columns' pads at one height, a routing objective that both solvers can prove, and placements that keep breaks few.
+     - The build's error and build/solve/gr_fa_dpl_1.json, which it writes on failure. gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
+
+Routing-room review
+-------------------
+
+These are the cases of the third turn of the plan's review, on the routing room for pass-transistor cells, with what the second routing model (doc/generator.md, "The second routing model") does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The capacity count charged a net twice at its own column. A split column with gates A and B fills the three li1 tracks, and with six other nets passing the count saw eight nets against six met1 levels, yet A and B run through their own pads, so a routable row was refused.
+     - high
+     - At a gate column only the nets with a terminal on each side and none at the column are counted, against the levels its own gate contacts leave free (grapl/place.py, _room_constraints and room_faults, and grapl/route2.py, levels_left). A net on the column's diffusion has its terminal at that side.
+     - tests/test_room.py: six nets pass a split column and a seventh fails it, a column and a gap over their limits found in both orders, the one-net contact and its port's pin, and the placement model against room_faults over every order and flip of four columns. tests/test_strap.py reads the nets crossing one cut of the drawn dpl_xor2 from its layout and finds the set that cut_counts gives.
+   * - R19
+     - met1 rows at 0.51 + 0.34k um sat 0.08 um off the li1 tracks at 0.93, 1.27 and 1.61 um, so each change of level cost a third level.
+     - high
+     - In the second model the li1 tracks are at 0.85, 1.19 and 1.53 um on the router's rows, and at one column at most one via stands on each pair of neighbouring met1 rows.
+     - tests/test_route2.py (a net changes level at a crowded column, two gate pads beside a track, vias on neighbouring rows refused for one net and for two, the pin's access rows). dpl_xor2 in the second model passes drc and lvs in ``signoff run tests/cases/cells/generator.toml``. gr_fa_dpl_1 is not drawn (row B17), so its drc does not cover this yet.
+   * - R20
+     - The committed gr_fa_1 is no solution of the new levels, so a central cell could come out wider or unrouted.
+     - high
+     - The static CMOS cells keep the first model. Each cell names its model in cells/settings.toml.
+     - tests/test_static_cells.py rebuilds gr_xor2_1, gr_maj3_1, gr_ha_1 and gr_fa_1 in the first model at 9, 11, 15 and 22 sites.
+   * - R21
+     - Width exists only after compaction, so no model answered "routable within 27 sites", and rounds or budgets running out had no stated meaning.
+     - high
+     - Placement holds the sum of least pitches within the cell's width budget, a routed row that compacts wider goes back as a nogood of the whole row, and the loop ends routed, proved or undecided, each named in the build's error (grapl/joint.py, Unroutable and Undecided). The build writes the solve counts of a failed loop too.
+     - tests/test_room.py (a row one break over the budget refused and one at it kept, a loop whose rows are all refused ends undecided and never proved, a budget too narrow for any row is proved, the second model without a budget fails), tests/test_cell_counts.py (the first model's proved and undecided errors), and the build of gr_fa_dpl_1 in row B17.
+   * - R22
+     - Budgets were to be set from gr_fa_cpl_1, which has no schematic, and a budget from gr_fa_1 would stop the DPL adder on a spent budget.
+     - high
+     - cells/settings.toml holds each cell's largest measured solve of each model and a budget of three times it, rounded up to two significant figures, with a floor. grapl/settings.py refuses a budget off that rule, and scripts/budget_table prints the rows from a build's counts.
+     - tests/test_settings.py (the rule at its rounding edges and floor, a budget one unit off in both directions, every garbled or missing entry), tests/test_static_cells.py (the four static cells' largest solves equal the table's measures).

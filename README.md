@@ -28,7 +28,7 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 
 The sizes are those of `make cells` on 2026-12-20. Our cells are 1.29 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V.
 
-gr_fa_dpl_1, the double pass-transistor adder, has its schematic and sizing (cells/gr_fa_dpl_1.spice, doc/cells/gr_fa_dpl_1.md) but no layout yet, because the generator cannot route it (doc/design_review.rst, row B13). The other cells of the specification (gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed blocks and the study are not built yet. Each has its rows in `signoff/pending`.
+gr_fa_dpl_1, the double pass-transistor adder, has its schematic and sizing (cells/gr_fa_dpl_1.spice, doc/cells/gr_fa_dpl_1.md) but no layout yet. In the generator's second routing model it routes, but every routed row so far compacts to 37 sites or more against its budget of 27, and the build ends undecided (doc/design_review.rst, rows B13 and B17). The other cells of the specification (gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1), the routed blocks and the study are not built yet. Each has its rows in `signoff/pending`.
 
 ## Layout
 

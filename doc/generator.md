@@ -147,7 +147,7 @@ Placement asks for any row that holds three conditions, with no cost to prove, a
 - A split-poly column whose two fingers pass the same two nets (a transmission gate) does not cross them. Its pads fill the three li1 tracks, so the two nets would have to swap rows in met1 at the column.
 - The sum of least pitches fits the cell's width budget (width_sites in its settings). Gates of one run stand at least poly.2 apart, a break puts licon.11, a contact and licon.5c of diffusion on each side of difftap.3, and each edge takes the same to half of difftap.3. The budget gives the most breaks a row may have.
 
-The first rows asked for keep two more levels free at every gate column than the counts ask (SPARE_LEVELS in grapl/joint.py), which in probes routed at the first row where the counts alone took dozens. Once no such row is left, placement is asked with the counts alone. A row that routes is compacted at once, and a row wider than the budget goes back to placement as a nogood of the whole row. The loop ends in one of three ways, each named in the build's error:
+The first rows asked for keep two more levels free at every gate column than the counts ask (SPARE_LEVELS in grapl/joint.py), which routes far more often: in a probe on 2026-12-20 the DPL adder's first row asked this way routed, where the first 19 rows asked with the counts alone had not. Once no such row is left, placement is asked with the counts alone. A row that routes is compacted at once, and a row wider than the budget goes back to placement as a nogood of the whole row. The loop ends in one of three ways, each named in the build's error:
 
 | end | when | error |
 | --- | --- | --- |

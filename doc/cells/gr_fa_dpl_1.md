@@ -230,4 +230,6 @@ There is no layout yet, so this datasheet has no extracted or Liberty figures, a
 
 The generator makes 13 columns of the 26 devices, the least they allow. The five inverters pair by gate as usual, and every pass pair stands in a split-poly column with one 0.42 um nfet and one 0.42 um pfet: the four of the XOR stage, which share `x` or `x_n`, the two of the sum, which share `sumb`, and the carry's two transmission gates, which pass `cin_n` or `a_n` to `coutb`. Its best row costs 47, and `tests/test_place.py::test_dpl_adder_within_budget` places and proves it within the budget (49,836 CP-SAT conflicts and 21.3 M z3 rlimit on 2026-12-20).
 
-The generator cannot draw it. In `python -m grapl.build gr_fa_dpl_1` on 2026-12-20 its first two rows (costs 47 and 48) did not route, and the third placement, with two routing nogoods, was not proved within 150,000 CP-SAT conflicts. A split-poly column fills all three li1 tracks at its x, because its two gate contacts sit one above the other at 0.93 and 1.42 um, so every other net must pass it in met1, and eight of the 13 columns are split. In a probe on 2026-12-20 (the generator's loop with CP-SAT on three threads) all 60 rows were refused, each proof naming a window of one to three columns: 39 of the 60 windows held split-poly columns only, 16 held one or more, and 5, each a lone output inverter, held none. Later probes that day did no better. With the carry devices paired by gate, a router that also changes level at a net's terminals refused 30 rows, and a grid model that lets every net change level at any column, on the same three li1 tracks and five met1 levels, proved the first three rows of this cell's own 13-column form infeasible. The design review (rows B12 and B13) gives the details. The kit's fa_1 is 7.36 x 2.72 um (16 sites, 20.02 um²).
+The first routing model cannot draw it. In `python -m grapl.build gr_fa_dpl_1` on 2026-12-20 its first two rows (costs 47 and 48) did not route, and the third placement was not proved within 150,000 CP-SAT conflicts. A split-poly column fills all three li1 tracks at its x, because its two gate contacts sit one above the other at 0.93 and 1.42 um, and eight of the 13 columns are split (design review, rows B12 and B13).
+
+Its settings (cells/settings.toml) take the second routing model, which the plan gives the pass-transistor adders, with a width budget of 27 sites, the width of the kit's 32-device fah_1. In it the cell routes but does not fit. `python -m grapl.build gr_fa_dpl_1` on 2026-12-20 ended undecided after 60 rounds: 39 rows did not route, and the 21 that routed compacted to 37 to 42 sites. Nothing is proved, so the cell may still fit with a better router or placement (design review, row B17). Until it is drawn, this datasheet has no width beside fa_1 (16 sites) and fah_1 (27 sites), and no extracted or Liberty figures. The kit's fa_1 is 7.36 x 2.72 um (16 sites, 20.02 um²).
