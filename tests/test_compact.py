@@ -143,3 +143,37 @@ def test_the_width_model_leaves_packing_to_a_second_model_with_its_choices_held(
     xs, sites = decode(solve(packed_model, BUDGET))
     assert decode.variants(solve(packed_model, BUDGET)) == {"pad1": 0}
     assert xs[1] - xs[0] == 420 and sites == 2
+
+
+# shapes of the second routing model, joined through any of their nets' trunk bands
+
+def li1(net, y0, y1, band=None, joins=()):
+    return Shape("li1", -85, y0, 85, y1, net, "strap", band=band, joins=frozenset(joins))
+
+
+def test_a_shared_band_in_joins_compares_outside_it():
+    trunk = (1105, 1275)
+    left = li1("x", 765, 1275, joins=[trunk, (765, 935)])
+    right = li1("x", 1105, 1615, joins=[trunk])
+    # outside the trunk the two pieces are 0.17 um apart in y, so they need nothing in x
+    assert compact.pair_distance(left, right, LI) is None
+    # with no band in common they are two pieces of li1 that overlap in y
+    assert compact.pair_distance(left, li1("x", 1105, 1615, joins=[(1445, 1615)]), LI) == 85 + 85 + 170
+
+
+def test_two_shared_bands_take_the_one_that_asks_least():
+    low, high = (765, 935), (1445, 1615)
+    vertical = (765, 1615)
+    # a pad on the low band beside a vertical piece from the low band to the high one: joined
+    # through the low band nothing stands out of it, through the high band all of it does
+    through_low = compact.pair_distance(li1("x", *vertical, joins=[low]), li1("x", *low, joins=[low]), LI)
+    through_high = compact.pair_distance(li1("x", *vertical, joins=[high]), li1("x", *low, joins=[high]), LI)
+    assert through_low is None and through_high == 85 + 85 + 170
+    for bands in ([low, high], [high, low]):
+        assert compact.pair_distance(li1("x", *vertical, joins=bands), li1("x", *low, joins=bands), LI) is None
+
+
+def test_other_nets_never_join():
+    band = (1105, 1275)
+    assert compact.pair_distance(li1("x", 1105, 1275, joins=[band]), li1("y", 1105, 1275, joins=[band]), LI) \
+        == 85 + 85 + 170
