@@ -210,7 +210,7 @@ Found while building
      - Every figure under 1e-9 in tests/ and sim/ is compared with abs=0, apart from one energy test of the sizing analysis whose zero energies keep an absolute tolerance of 1e-21 J. The speed test has unequal transitions in both orders. A corner with no name fails, naming the file and the entry. The inverter's pin capacitance is compared with the gate charge of its two devices plus its wiring (sim/size/char_hand.py), within 0.7 to 1.4. The LEF test reads every li1 rectangle of PIN and OBS and requires each li1 shape of the layout to lie inside one. signoff/central.toml has [[rebuilt]] entries for the LEF and Verilog of the four drawn central cells and for both Liberty files.
      - tests/test_planted.py applies a planted fault to a copy of the project for each repaired test (a factor of 2 in capacitance, leakage or energy, a unit slip of 1000 in the Liberty reader, a swapped sign, the smallest, first or last transition, a corner with no name, one li1 rectangle left out of the LEF) and requires that test to fail at its own assertion. Applied to a copy of the project as it was before (commit b460578), each of these patches but the nameless corner's, whose code was then the product's own, passed the tests as they were. ``signoff run signoff/central.toml --only rebuilt`` passes all 10 items (2026-12-20).
    * - B17
-     - gr_fa_dpl_1 does not fit its width budget in the second routing model. ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20, with the budgets of cells/settings.toml, ended undecided after 60 rounds and 60 nogoods: 39 rows did not route, each giving a window nogood, and 21 routed but compacted to 37 to 42 sites against 27, each going back as a nogood of the whole row. Every placement kept the two spare levels, so placement with the counts alone was never asked and nothing is proved. The solves took 10,501,920 rlimit and 1,624,240 CP-SAT conflicts over 60 placements, 241,019,683 rlimit and 190,291 conflicts over 279 routings and 367 proofs of refusal, and 15,642,506 rlimit over 21 width proofs. The rows are wide because routing asks for any routing, which leaves vias, jogs and vertical pieces at most elements, and because placement takes rows with many breaks (four to nine in the probes), each of which adds two contacts and a feed-through element. In the drawn row of a probe, 51 elements stood 0.2 to 0.73 um apart, held mostly by m1.2 and li.3 between neighbouring elements.
+     - gr_fa_dpl_1 does not fit its width budget in the second routing model. ``python -m grapl.build gr_fa_dpl_1`` on 2026-12-20, with the budgets of cells/settings.toml, ended undecided after 60 rounds and 60 nogoods: 39 rows did not route, each giving a window nogood, and 21 routed but compacted to 37 to 42 sites against 27, each going back as a nogood of the whole row. Every placement kept the two spare levels, so placement with the counts alone was never asked and nothing is proved. The solves took 10,501,920 rlimit and 1,624,240 CP-SAT conflicts over 60 placements, 241,019,683 rlimit and 190,291 conflicts over 279 routings and 367 proofs of refusal, and 15,642,506 rlimit over 21 width proofs. The rows are wide because routing asks for any routing, which leaves vias, jogs and vertical pieces at most elements, and because placement takes rows with many breaks (four to nine in the probes), each of which adds two contacts and a feed-through element. In the drawn row of a probe with a 60-site budget (12 breaks, 44 sites), 51 elements stood 0.2 to 0.73 um apart, held mostly by m1.2 and li.3 between neighbouring elements. Breaks weigh most: routed again with the fewest vias, jogs and vertical pieces (CP-SAT on eight threads, 60 of them, not confirmed by z3), that row compacted to 41 sites instead of 44, and its devices alone (poly, diffusion and licons, with its 12 feed-through elements) to 31.
      - high
      - None yet. In probes on 2026-12-20 an objective of vias and jogs was not proved by CP-SAT within 2,000,000 conflicts on one routed row, and placements held to four breaks or fewer took up to 201,588 conflicts each, none of them routed when the probe was stopped, while a routed row with at most three breaks compacted to 42 sites. Candidates are a least width that counts the 0.54 um between neighbouring split columns' pads at one height, a routing objective that both solvers can prove, and placements that keep breaks few.
      - The build's error and build/solve/gr_fa_dpl_1.json, which it writes on failure. gr_fa_dpl_1's pending rows in grapl.toml and central.toml.

@@ -234,16 +234,9 @@ def element_shapes(elements, routes, choices):
 
         if element.kind == "contact":
             for row, strip in element.strips.items():
-                if strip.start or strip.end:
-                    y0, y1 = diff_band(row, ends[index, row])
-                    shapes.append(Shape("diff", -DIFF_END, y0, DIFF_END, y1, None, f"{row}diff",
-                                        frozenset({strip.run})))
+                shapes.extend(strip_shapes(index, row, strip, ends))
                 if not strip.contacted:
                     continue
-                if row == "n":
-                    licon = (N_LICON_BOTTOM, N_LICON_BOTTOM + LICON)
-                else:
-                    licon = (P_LICON_TOP - LICON, P_LICON_TOP)
                 if strip.net == RAILS[row]:
                     bottom, top = stub(row, None, rail=True)
                 elif strip.net in routes:
@@ -251,8 +244,6 @@ def element_shapes(elements, routes, choices):
                     bottom, top = route.piece(route.Terminal(index, row), found.track, found.row)
                 else:
                     bottom, top = stub(row, None)
-                shapes.append(Shape("licon", -LICON // 2, licon[0], LICON // 2, licon[1],
-                                    strip.net, "diff"))
                 shapes.append(Shape("li1", -HALF_LI, bottom, HALF_LI, top, strip.net, "strap",
                                     band=li_band(strip.net)))
         else:
@@ -277,6 +268,18 @@ def element_shapes(elements, routes, choices):
                 shapes.append(Shape("li1", -HALF_LI, y0, HALF_LI, y1, name, "trunk", band=li_band(name)))
         result.append(shapes)
     return result
+
+
+def strip_shapes(index, row, strip, ends):
+    """A strip's diffusion end where its run starts or ends there, and its licon where it is contacted."""
+    shapes = []
+    if strip.start or strip.end:
+        y0, y1 = diff_band(row, ends[index, row])
+        shapes.append(Shape("diff", -DIFF_END, y0, DIFF_END, y1, None, f"{row}diff", frozenset({strip.run})))
+    if strip.contacted:
+        licon = (N_LICON_BOTTOM, N_LICON_BOTTOM + LICON) if row == "n" else (P_LICON_TOP - LICON, P_LICON_TOP)
+        shapes.append(Shape("licon", -LICON // 2, licon[0], LICON // 2, licon[1], strip.net, "diff"))
+    return shapes
 
 
 def contact_shapes(index, element, contact, routes, taken, beside, trunk):
@@ -366,14 +369,8 @@ def generate(path, budgets, spacings=compact.SPACINGS, settings=None):
     if settings is not None and settings.routing == "second":
         return generate_second(path, budgets, settings, spacings)
 
-    sch = schematic.read(path)
+    sch, ports = read_cell(path)
     cell = sch.name
-    check_devices(cell, sch)
-    ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
-    for port in sch.ports:
-        if port not in sch.nets() and port not in WELLS:
-            raise CellError(f"{cell}: port {port} reaches no device")
-
     counts = {}
     answer = joint.place_and_route(sch, ports, budgets, counts)
     elements = answer.elements
@@ -383,17 +380,8 @@ def generate(path, budgets, spacings=compact.SPACINGS, settings=None):
     on_grid = pin_grid(choices)
     # The width is proved with every choice open; then, with the choices of that answer held,
     # the columns are packed left, which is a far easier proof than both at once.
-    widest, decode_width = compact.model(cell, shapes, on_grid, spacings=spacings, packed=False)
-    narrowest = solve(widest, budgets["compact"], confirm=True)
-    joint.tally(counts, "compact", narrowest)
-    compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings,
-                                            fixed=decode_width.choices(narrowest))
-    compacted = solve(compact_model, budgets["compact"], confirm=True)
-    joint.tally(counts, "compact", compacted)
-    xs, sites = decode_x(compacted)
-    if sites != narrowest.cost:
-        raise CellError(f"{cell}: compact: packing gives {sites} sites, the width model {narrowest.cost}")
-    variants = decode_x.variants(compacted)
+    narrowest, held = width(cell, shapes, on_grid, spacings, budgets, counts)
+    xs, sites, variants = pack(cell, shapes, on_grid, spacings, budgets, counts, narrowest, held)
     shapes = [[shape for shape in element if chosen(shape, variants)] for element in shapes]
 
     drawing = draw(cell, elements, shapes, xs, sites * SITE, trunk_runs(routes), variants, choices)
@@ -404,6 +392,36 @@ def generate(path, budgets, spacings=compact.SPACINGS, settings=None):
                   answer.placement)
 
 
+def read_cell(path):
+    """The schematic at path and its ports other than rails and wells, checked for drawing."""
+    sch = schematic.read(path)
+    check_devices(sch.name, sch)
+    ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
+    for port in sch.ports:
+        if port not in sch.nets() and port not in WELLS:
+            raise CellError(f"{sch.name}: port {port} reaches no device")
+    return sch, ports
+
+
+def width(cell, shapes, on_grid, spacings, budgets, counts):
+    """The least width in sites, with every choice open, and the choices of that answer."""
+    widest, decode_width = compact.model(cell, shapes, on_grid, spacings=spacings, packed=False)
+    narrowest = solve(widest, budgets["compact"], confirm=True)
+    joint.tally(counts, "compact", narrowest)
+    return narrowest, decode_width.choices(narrowest)
+
+
+def pack(cell, shapes, on_grid, spacings, budgets, counts, narrowest, held):
+    """x of every element packed left at the proved width, with the width's choices held."""
+    compact_model, decode_x = compact.model(cell, shapes, on_grid, spacings=spacings, fixed=held)
+    compacted = solve(compact_model, budgets["compact"], confirm=True)
+    joint.tally(counts, "compact", compacted)
+    xs, sites = decode_x(compacted)
+    if sites != narrowest.cost:
+        raise CellError(f"{cell}: compact: packing gives {sites} sites, the width model {narrowest.cost}")
+    return xs, sites, decode_x.variants(compacted)
+
+
 def generate_second(path, budgets, settings, spacings=compact.SPACINGS):
     """Place, route, compact and draw a cell in the second routing model, within its width budget.
 
@@ -411,40 +429,25 @@ def generate_second(path, budgets, settings, spacings=compact.SPACINGS):
     """
     from grapl import cell2
 
-    sch = schematic.read(path)
+    sch, ports = read_cell(path)
     cell = sch.name
-    check_devices(cell, sch)
-    ports = [port for port in sch.ports if port not in RAILS.values() and port not in WELLS]
-    for port in sch.ports:
-        if port not in sch.nets() and port not in WELLS:
-            raise CellError(f"{cell}: port {port} reaches no device")
-
     counts = {}
     kept = {}
 
     def accept(answer):
         shapes, choices = cell2.element_shapes(answer.elements, answer.routes)
-        on_grid = cell2.pin_grid(choices)
-        widest, decode_width = compact.model(cell, shapes, on_grid, spacings=spacings, packed=False)
-        narrowest = solve(widest, budgets["compact"], confirm=True)
-        joint.tally(counts, "compact", narrowest)
+        on_grid = pin_grid(choices)
+        narrowest, held = width(cell, shapes, on_grid, spacings, budgets, counts)
         if narrowest.cost > settings.width_sites:
             counts["compact"].setdefault("refused_sites", []).append(narrowest.cost)
             return f"compacts to {narrowest.cost} sites"
-        kept.update(shapes=shapes, choices=choices, on_grid=on_grid, narrowest=narrowest,
-                    fixed=decode_width.choices(narrowest))
+        kept.update(shapes=shapes, choices=choices, on_grid=on_grid, narrowest=narrowest, held=held)
         return None
 
     answer = joint.place_and_route(sch, ports, budgets, counts, kind="second", width_sites=settings.width_sites,
                                    split=settings.split, accept=accept)
     shapes, choices, narrowest = kept["shapes"], kept["choices"], kept["narrowest"]
-    compact_model, decode_x = compact.model(cell, shapes, kept["on_grid"], spacings=spacings, fixed=kept["fixed"])
-    compacted = solve(compact_model, budgets["compact"], confirm=True)
-    joint.tally(counts, "compact", compacted)
-    xs, sites = decode_x(compacted)
-    if sites != narrowest.cost:
-        raise CellError(f"{cell}: compact: packing gives {sites} sites, the width model {narrowest.cost}")
-    variants = decode_x.variants(compacted)
+    xs, sites, variants = pack(cell, shapes, kept["on_grid"], spacings, budgets, counts, narrowest, kept["held"])
     shapes = [[shape for shape in element if chosen(shape, variants)] for element in shapes]
     drawing = draw(cell, answer.elements, shapes, xs, sites * SITE, cell2.trunk_runs(answer.routes), variants,
                    choices)

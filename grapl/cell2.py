@@ -6,15 +6,15 @@ level meets the vertical piece. Shapes of one net that a trunk joins are compare
 outside that trunk, whichever of the net's levels it is.
 """
 
-from grapl import compact, route2
-from grapl.cell import PIN_TOLERANCE, STEP_EXTENSION, end_widths, neighbours
+from grapl import route2
+from grapl.cell import PIN_TOLERANCE, STEP_EXTENSION, end_widths, neighbours, strip_shapes
 from grapl.compact import Shape
 from grapl.route import ROUTER_PAD
 from grapl.row import RAILS, contacts_of
 from grapl.rules import rule
 from grapl.shapes import nm
-from grapl.template import (DIFF_END, HALF_LI, LI_ENCLOSURE, LI_PAD_X, LI_SPACE, LICON, MCON_HALF, N_LICON_BOTTOM,
-                            P_LICON_TOP, POLY_PAD_X, POLY_PAD_Y, SPLIT_PAD_X, SPLIT_PAD_Y, diff_band, stub)
+from grapl.template import (HALF_LI, LI_ENCLOSURE, LI_PAD_X, LI_SPACE, LICON, MCON_HALF, POLY_PAD_X, POLY_PAD_Y,
+                            SPLIT_PAD_X, SPLIT_PAD_Y, diff_band, stub)
 
 MET1_HALF = nm(rule("m1.1")) // 2
 VIA_ALONG = MCON_HALF + nm(rule("m1.5"))
@@ -58,15 +58,9 @@ def element_shapes(elements, routes):
 
         if element.kind == "contact":
             for row, strip in element.strips.items():
-                if strip.start or strip.end:
-                    y0, y1 = diff_band(row, ends[index, row])
-                    shapes.append(Shape("diff", -DIFF_END, y0, DIFF_END, y1, None, f"{row}diff",
-                                        frozenset({strip.run})))
+                shapes.extend(strip_shapes(index, row, strip, ends))
                 if not strip.contacted:
                     continue
-                licon = ((N_LICON_BOTTOM, N_LICON_BOTTOM + LICON) if row == "n"
-                         else (P_LICON_TOP - LICON, P_LICON_TOP))
-                shapes.append(Shape("licon", -LICON // 2, licon[0], LICON // 2, licon[1], strip.net, "diff"))
                 if strip.net == RAILS[row]:
                     bottom, top = stub(row, None, rail=True)
                     shapes.append(Shape("li1", -HALF_LI, bottom, HALF_LI, top, strip.net, "strap"))
@@ -216,12 +210,3 @@ def trunk_runs(routes):
         for first, second, y in found_route.straps:
             found.append(("poly", first, second, *strap_band(y), name))
     return found
-
-
-def pin_grid(choices):
-    groups = {}
-    for index, found in sorted(choices.items()):
-        for name, choice, _, _ in found:
-            for wide, tolerance in ((0, 0), (1, PIN_TOLERANCE)):
-                groups.setdefault(name, []).append(compact.Grid(index, tolerance, (f"{choice}.{wide}", 1)))
-    return [groups[name] for name in sorted(groups)]

@@ -188,8 +188,6 @@ def model(cell, nets, count, fixed=(), straps=()):
             m.clause([Not(literal)] + by)
 
         # a gap holds one level where the net has held terminals on both sides of it
-        before = {}
-        after = {}
         points_at = sorted(held)
         for gap in lev:
             left_held = [held[element] for element in points_at if element <= gap]
