@@ -293,6 +293,19 @@ def contact_shapes(index, element, contact, routes, taken, beside, trunk):
     level = run_y(routes[net])
     reach = contact.reach
     pad_y = contact_y(reach, level)
+    shapes.extend(finger_shapes(index, element, contact, pad_y, beside))
+
+    pad_x, pad_half = (SPLIT_PAD_X, SPLIT_PAD_Y) if contact.split else (POLY_PAD_X, POLY_PAD_Y)
+    shapes.append(Shape("poly", -pad_x, pad_y - pad_half, pad_x, pad_y + pad_half, net, "pad"))
+    shapes.append(Shape("licon", -LICON // 2, pad_y - LICON // 2, LICON // 2, pad_y + LICON // 2, net, "poly"))
+    shapes.extend(gate_li1(index, routes[net], reach, level, taken, trunk))
+    return shapes
+
+
+def finger_shapes(index, element, contact, pad_y, beside, end=0, joins=frozenset()):
+    """The gate, field poly and diffusion of each finger a contact gates, the field poly running
+    end past the pad's centre at pad_y."""
+    shapes = []
     for row in contact.rows:
         finger = element.column.finger(row)
         half = finger.length // 2
@@ -300,12 +313,13 @@ def contact_shapes(index, element, contact, routes, taken, beside, trunk):
         y0, y1 = diff_band(row, finger.width)
         if row == "n":
             gate = (y0 - POLY_END, y1)
-            field = (y1, pad_y)
+            field = (y1, pad_y + end)
         else:
             gate = (y0, y1 + POLY_END)
-            field = (pad_y, y0)
-        shapes.append(Shape("poly", -half, gate[0], half, gate[1], net, "gate", frozenset({run})))
-        shapes.append(Shape("poly", -half, field[0], half, field[1], net, "field", frozenset({run})))
+            field = (pad_y - end, y0)
+        shapes.append(Shape("poly", -half, gate[0], half, gate[1], contact.net, "gate", frozenset({run}), joins=joins))
+        shapes.append(Shape("poly", -half, field[0], half, field[1], contact.net, "field", frozenset({run}),
+                            joins=joins))
         shapes.append(Shape("diff", -half, y0, half, y1, None, f"{row}diff", frozenset({run})))
         # a wider finger keeps its full width poly.7 past its gate before the strip steps down
         sides = beside.get((index, row), {})
@@ -315,11 +329,6 @@ def contact_shapes(index, element, contact, routes, taken, beside, trunk):
         if sides.get("right", finger.width) < finger.width:
             shapes.append(Shape("diff", half, y0, half + STEP_EXTENSION, y1, None, f"{row}diff",
                                 frozenset({run})))
-
-    pad_x, pad_half = (SPLIT_PAD_X, SPLIT_PAD_Y) if contact.split else (POLY_PAD_X, POLY_PAD_Y)
-    shapes.append(Shape("poly", -pad_x, pad_y - pad_half, pad_x, pad_y + pad_half, net, "pad"))
-    shapes.append(Shape("licon", -LICON // 2, pad_y - LICON // 2, LICON // 2, pad_y + LICON // 2, net, "poly"))
-    shapes.extend(gate_li1(index, routes[net], reach, level, taken, trunk))
     return shapes
 
 

@@ -7,14 +7,14 @@ outside that trunk, whichever of the net's levels it is.
 """
 
 from grapl import route2
-from grapl.cell import PIN_TOLERANCE, STEP_EXTENSION, end_widths, neighbours, strip_shapes
+from grapl.cell import PIN_TOLERANCE, end_widths, finger_shapes, neighbours, strip_shapes
 from grapl.compact import Shape
 from grapl.route import ROUTER_PAD
 from grapl.row import RAILS, contacts_of
 from grapl.rules import rule
 from grapl.shapes import nm
 from grapl.template import (HALF_LI, LI_ENCLOSURE, LI_PAD_X, LI_SPACE, LICON, MCON_HALF, POLY_PAD_X, POLY_PAD_Y,
-                            SPLIT_PAD_X, SPLIT_PAD_Y, diff_band, stub)
+                            SPLIT_PAD_X, SPLIT_PAD_Y, stub)
 
 MET1_HALF = nm(rule("m1.1")) // 2
 VIA_ALONG = MCON_HALF + nm(rule("m1.5"))
@@ -123,27 +123,8 @@ def gate_shapes(index, element, contact, found_route, here, beside, joined):
     held = index in found_route.licons
     pad_y = found_route.licons[index] if held else strapped[0]
     poly_joins = frozenset(strap_band(y) for y in strapped)
-    for row in contact.rows:
-        finger = element.column.finger(row)
-        half = finger.length // 2
-        run = element.runs[row]
-        y0, y1 = diff_band(row, finger.width)
-        end = 0 if held else route2.POLY_HALF
-        if row == "n":
-            gate, field = (y0 - nm(rule("poly.8")), y1), (y1, pad_y + end)
-        else:
-            gate, field = (y0, y1 + nm(rule("poly.8"))), (pad_y - end, y0)
-        shapes.append(Shape("poly", -half, gate[0], half, gate[1], net, "gate", frozenset({run}), joins=poly_joins))
-        shapes.append(Shape("poly", -half, field[0], half, field[1], net, "field", frozenset({run}),
-                            joins=poly_joins))
-        shapes.append(Shape("diff", -half, y0, half, y1, None, f"{row}diff", frozenset({run})))
-        sides = beside.get((index, row), {})
-        if sides.get("left", finger.width) < finger.width:
-            shapes.append(Shape("diff", -half - STEP_EXTENSION, y0, -half, y1, None, f"{row}diff",
-                                frozenset({run})))
-        if sides.get("right", finger.width) < finger.width:
-            shapes.append(Shape("diff", half, y0, half + STEP_EXTENSION, y1, None, f"{row}diff",
-                                frozenset({run})))
+    shapes.extend(finger_shapes(index, element, contact, pad_y, beside, 0 if held else route2.POLY_HALF,
+                                poly_joins))
 
     if not held:
         return shapes
