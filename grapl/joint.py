@@ -1,10 +1,11 @@
 """Placement and routing as one question, answered by both solvers.
 
-The placement model proposes its best row; when both solvers prove that the row cannot be
-routed, the smallest window of neighbouring columns whose own routing is still infeasible
-becomes a nogood in the placement model, and the question is asked again. A nogood leaves out
-every row that holds the same window with at least the same nets entering it, so the row
-drawn is the cheapest one that routes, and the last unsat placement is the build's failure.
+The placement model proposes a row; when both solvers prove that the row cannot be routed,
+the smallest window of neighbouring columns whose own routing is still infeasible becomes a
+nogood in the placement model, and the question is asked again. A nogood leaves out every row
+that holds the same window with at least the same nets entering it. In the first routing model
+the row drawn is the cheapest one that routes; in the second it is the first that routes
+within the cell's width budget. The loop ends routed, proved or undecided.
 """
 
 from dataclasses import dataclass, field, replace

@@ -4,8 +4,10 @@ Each column is a vertical poly line over a p finger, an n finger or both. The or
 Hamiltonian circuit through the columns and one extra node for the row ends, with a
 successor literal per ordered pair and a flip literal per finger. The cost counts the
 breaks in diffusion first, and among equal break counts the largest number of nets that
-cross any cut between neighbouring columns, which bounds the tracks routing needs. Windows
-of columns that routing has proved it cannot serve come back as nogoods (grapl.joint).
+cross any cut between neighbouring columns, which bounds the tracks routing needs. For the
+second routing model the row has no cost and holds that model's counts and width budget
+instead. Windows of columns that routing has proved it cannot serve come back as nogoods
+(grapl.joint).
 """
 
 from dataclasses import dataclass

@@ -80,7 +80,7 @@ The model also states a lower bound on the breaks, which both solvers would othe
 
 ## Placement and routing as one question
 
-The generator asks for the best placement, and routes it. If both solvers prove that routing infeasible, the proof goes back into the placement model as a nogood, and placement is asked again. The row drawn is therefore the cheapest row that routes, and when no row routes the build stops on the placement model's last unsat answer, which names the number of nogoods it held. No infeasible answer is passed over. Rounds are limited by count (60), never by time.
+The generator asks for the best placement, and routes it. If both solvers prove that routing infeasible, the proof goes back into the placement model as a nogood, and placement is asked again. In the first routing model the row drawn is therefore the cheapest row that routes, and when no row routes the build stops on the placement model's last unsat answer, which names the number of nogoods it held (the second model's loop is below). No infeasible answer is passed over. Rounds are limited by count (60), never by time.
 
 A nogood names a window of neighbouring columns, their flips, and the nets that enter the window from each side. It leaves out every row that holds the same window, at any position and in either orientation, with at least those nets reaching columns to its left and to its right. Such a row cannot route, because the window's own routing is a relaxation of the row's:
 
