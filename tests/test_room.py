@@ -7,6 +7,7 @@ import pytest
 
 from grapl import joint, route2, schematic
 from grapl.build import BUDGETS
+from grapl.model import Not
 from grapl.place import Column, Finger, Room, breaks_of, cut_nets, model, oriented, passing, room_faults
 from grapl.row import CellError
 from grapl.shapes import nm
@@ -344,3 +345,39 @@ def test_a_budget_too_narrow_for_any_row_is_unroutable():
 def test_the_second_model_needs_a_width_budget():
     with pytest.raises(CellError, match="nand2: the second routing model needs a width budget"):
         joint.place_and_route(nand2(), ["A", "B", "Y"], BUDGETS, {}, kind="second")
+
+
+# a transmission gate in a split column keeps its two nets uncrossed
+
+def transmission_row():
+    gate = Column("T", finger("XPT", "B", "u", "v"), finger("XNT", "A", "u", "v", 0.25))
+    other = Column("O", finger("XPO", "u", "VPWR", "w"), finger("XNO", "u", "VGND", "w", 0.25))
+    return [gate, other]
+
+
+@pytest.mark.parametrize("p_flip, n_flip, crossed", [(0, 0, False), (1, 1, False), (0, 1, True), (1, 0, True)])
+def test_a_crossed_transmission_gate_is_a_fault(p_flip, n_flip, crossed):
+    order = transmission_row()
+    free = free_of(order)
+    p = [oriented(order[0].p, p_flip), oriented(order[1].p, 0)]
+    n = [oriented(order[0].n, n_flip), oriented(order[1].n, 0)]
+    room = Room(tuple(free[column.name] for column in order), 9, 2, 6, 2, frozenset())
+    found = [fault for fault in room_faults(order, p, n, free, room) if fault[0] == "crossed"]
+    assert found == ([("crossed", 0, 2, 0)] if crossed else [])
+
+
+def test_the_model_never_crosses_a_transmission_gate():
+    cells = transmission_row()
+    room = Room(tuple(route2.levels_left(column) for column in cells), 9, 2, 6, 2, frozenset())
+    built, decode = model("tg", cells, room=room)
+    solution = solve(built, BUDGET, confirm=True)
+    placed = decode(solution)
+    position = [column.name for column in placed.order].index("T")
+    assert placed.p[position] == placed.n[position]
+
+    # with the flips forced apart there is no row
+    built, _ = model("tg", cells, room=room)
+    built.clause([built.vars["flip_p_0"]])
+    built.clause([Not(built.vars["flip_n_0"])])
+    with pytest.raises(Infeasible):
+        solve(built, BUDGET, confirm=True)
