@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), what building the cells turned up (B1 to B17), and the cases of the routing-room review (R18 to R22). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), what building the cells turned up (B1 to B18), and the cases of the routing-room review (R18 to R22). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -214,6 +214,11 @@ Found while building
      - high
      - None yet. In probes on 2026-12-20 an objective of vias and jogs was not proved by CP-SAT within 2,000,000 conflicts on one routed row, and placements held to four breaks or fewer took up to 201,588 conflicts each, none of them routed when the probe was stopped, while a routed row with at most three breaks compacted to 42 sites. Candidates are a least width that counts the 0.54 um between neighbouring split columns' pads at one height, a routing objective that both solvers can prove, and placements that keep breaks few.
      - The build's error and build/solve/gr_fa_dpl_1.json, which it writes on failure. gr_fa_dpl_1's pending rows in grapl.toml and central.toml.
+   * - B18
+     - The first placed and routed block (ORFS on sky130hd, 2026-12-20) put the kit's tie cell conb_1 beside gr_fa_1, and its routed DRC in the KLayout deck reported npc.2 on an edge pair 0.255 um apart. conb_1 draws npc at its side edges from 0.905 to 1.345 um only, and 0.255 um in from them below that, while our full-width band reached the side edges from 0.745 um. signoff's abutment check had never placed conb_1, because its kit neighbours are nand2_1, dfxtp_1 and fill_1 unless ``library.abuts`` names others, and a list there replaces those three. With conb_1 alone in the list, ``signoff run signoff/central.toml --only abutment -v`` on 2026-12-20 found 16 npc.2 errors, in all four drawn cells (with the default neighbours the same run passed 84 junctions in 13 rows, and after the fix conb_1 alone gave 52 in 11 rows). A one-off KLayout probe of npc width and spacing on the same day (not committed) found the full-width band failing beside conb_1 and beside and2_0, whose npc stands 0.16 um in from its edge above 1.345 um.
+     - high
+     - The edge band (0.975 to 1.345 um) stays full width. Gate licons that reach past it, grown by 0.1 um, get an inner band that keeps npc.2 (0.27 um) from both side edges, so a kit npc standing d in from its edge is 0.27 um + d from ours (Cell generator, Row template). A gate licon that would need npc inside that margin stops the build with an error naming the cell. signoff/central.toml and signoff/grapl.toml name the default neighbours again in ``library.abuts``, with the kit cells that the block places beside ours: tapvpwrvgnd_1, fill_1 and conb_1.
+     - tests/test_npc.py: a licon whose grown box meets the margin exactly passes and one 0.005 um inside it fails, at both side edges, below, above and just past the edge band; the two parts of the shape; licons in both orders; a licon that is empty, reversed, outside the cell or given without its x fails; the drawn npc of edge_inv and tg_and2 (first routing model) and strap_tg2 (second); a margin that edge_inv cannot keep stops its build; conb_1's npc as the kit draws it. ``signoff run signoff/central.toml --only drc,lvs,abutment,lef,original -v`` on 2026-12-20 passes drc, lvs, lef and original for the four drawn cells and item rows_2.72um of abutment (116 junctions in 15 rows, conb_1 among them), with gr_fa_dpl_1 open. ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` on 2026-12-20 passes all six checks on the ten cells. The LEFs did not change. The probe found no npc error with the new shape beside any of the kit's 430 single-height cells. The routed block has not been rebuilt with the new cells (pending row central:routed:run).
 
 Routing-room review
 -------------------

@@ -19,7 +19,7 @@ from grapl.template import (DIFF_END, HALF_LI, HEIGHT, HVTP_BOTTOM, HVTP_TOP, LI
                             LI_SPACE, LICON, MCON_HALF, N_LICON_BOTTOM, NSDM_BOTTOM, NSDM_TOP,
                             NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, P_LICON_TOP, POLY_PAD_X, POLY_PAD_Y,
                             PSDM_BOTTOM, PSDM_TOP, RAIL_LI1, RAIL_MET1, RAIL_OFFSET, RAIL_PITCH, SITE,
-                            SPLIT_PAD_X, SPLIT_PAD_Y, band, contact_y, diff_band, gate_piece, npc_band, stub,
+                            SPLIT_PAD_X, SPLIT_PAD_Y, band, contact_y, diff_band, gate_piece, npc_shapes, stub,
                             width_limit)
 from grapl.vias import via_stack
 
@@ -534,7 +534,7 @@ def draw(cell, elements, shapes, xs, width, trunks, variants, choices):
         reach = 0 if layer == "poly" else HALF_LI
         d.rect(layer, (xs[low] - reach) / um, y0 / um, (xs[high] + reach) / um, y1 / um, name)
 
-    # npc, full width, over the edge band and every gate licon drawn (on poly, off diffusion)
+    # npc: the full-width edge band, and an inner band over gate licons (on poly, off diffusion) beyond it
     def touches(box, layer):
         return any(shape.x0 < box.x1 and box.x0 < shape.x1 and shape.y0 < box.y1 and box.y0 < shape.y1
                    for shape in d.on(layer))
@@ -542,12 +542,13 @@ def draw(cell, elements, shapes, xs, width, trunks, variants, choices):
     gate_licons, diffusion_licons = [], []
     for box in d.on("licon"):
         on_gate = touches(box, "poly") and not touches(box, "diff")
-        (gate_licons if on_gate else diffusion_licons).append((box.y0, box.y1))
+        (gate_licons if on_gate else diffusion_licons).append((box.x0, box.y0, box.x1, box.y1))
     try:
-        npc_bottom, npc_top = npc_band(gate_licons, diffusion_licons)
+        npc = npc_shapes(width, gate_licons, diffusion_licons)
     except ValueError as error:
         raise CellError(f"{cell}: {error}") from None
-    d.rect("npc", 0, npc_bottom / um, width / um, npc_top / um)
+    for x0, y0, x1, y1 in npc:
+        d.rect("npc", x0 / um, y0 / um, x1 / um, y1 / um)
 
     # pin labels, on the grid point the router reaches
     for index, found in sorted(choices.items()):

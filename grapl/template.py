@@ -78,6 +78,9 @@ NPC_ENCLOSURE = nm(0.1)
 # Every single-height kit cell that draws npc at a side edge covers this y range there, so a
 # band that covers it too merges with any kit neighbour over 0.37 um and keeps npc.1.
 NPC_EDGE = (nm(0.975), nm(1.345))
+# Outside the edge band our npc keeps npc.2 from both side edges, because a kit neighbour may
+# draw its own npc there anywhere from its edge inwards (conb_1 stands 0.255 um in below 0.905 um).
+NPC_MARGIN = nm(rule("npc.2"))
 
 # finger widths a row holds: difftap.2 below, the nsdm edge (nsd.5a) and the nwell edge
 # (diff/tap.8) above
@@ -193,21 +196,42 @@ def stub(row, track, rail=False):
     return bottom, top
 
 
-def npc_band(gate_licons, diffusion_licons):
-    """The y extent of the full-width npc: the edge band, grown to enclose every gate licon.
+def npc_shapes(width, gate_licons, diffusion_licons):
+    """The npc rectangles (x0, y0, x1, y1) of a cell of this width.
 
-    Both arguments are lists of (y0, y1). The band may not come within licon.4 of a
-    licon on diffusion.
+    The edge band runs the full width. Where gate licons, grown by NPC_ENCLOSURE, reach past it,
+    an inner band NPC_MARGIN in from both side edges covers them, so a licon that would need npc
+    within that margin is refused. Licons are (x0, y0, x1, y1). The npc's y extent may not come
+    within licon.4 of a diffusion licon, whatever its x.
     """
+    if width <= 0:
+        raise ValueError(f"cell width {width / 1000} um is not positive")
+    edge_bottom, edge_top = NPC_EDGE
     bottom, top = NPC_EDGE
-    for y0, y1 in gate_licons:
-        if y0 >= y1:
-            raise ValueError(f"gate licon from {y0 / 1000} to {y1 / 1000} um is empty")
-        bottom = min(bottom, y0 - NPC_ENCLOSURE)
-        top = max(top, y1 + NPC_ENCLOSURE)
+    for licon in [*gate_licons, *diffusion_licons]:
+        x0, y0, x1, y1 = licon
+        if x0 >= x1 or y0 >= y1:
+            raise ValueError(f"licon from ({x0 / 1000}, {y0 / 1000}) to ({x1 / 1000}, {y1 / 1000}) um is empty")
+        if x0 < 0 or x1 > width:
+            raise ValueError(f"licon from x {x0 / 1000} to {x1 / 1000} um is outside the cell (0 to {width / 1000} um)")
+
+    for x0, y0, x1, y1 in gate_licons:
+        grown = (x0 - NPC_ENCLOSURE, y0 - NPC_ENCLOSURE, x1 + NPC_ENCLOSURE, y1 + NPC_ENCLOSURE)
+        bottom = min(bottom, grown[1])
+        top = max(top, grown[3])
+        outside_edge_band = grown[1] < edge_bottom or grown[3] > edge_top
+        if outside_edge_band and (grown[0] < NPC_MARGIN or grown[2] > width - NPC_MARGIN):
+            raise ValueError(f"gate licon from x {x0 / 1000} to {x1 / 1000} um, y {y0 / 1000} to {y1 / 1000} um "
+                             f"needs npc within npc.2 ({NPC_MARGIN / 1000} um) of a side edge outside the edge "
+                             f"band ({edge_bottom / 1000} to {edge_top / 1000} um)")
+
     clear = nm(rule("licon.4"))
-    for y0, y1 in diffusion_licons:
+    for _, y0, _, y1 in diffusion_licons:
         if y0 < top + clear and y1 > bottom - clear:
             raise ValueError(f"npc from {bottom / 1000} to {top / 1000} um comes within licon.4 "
                              f"({clear / 1000} um) of a diffusion licon at {y0 / 1000} to {y1 / 1000} um")
-    return bottom, top
+
+    shapes = [(0, edge_bottom, width, edge_top)]
+    if (bottom, top) != NPC_EDGE:
+        shapes.append((NPC_MARGIN, bottom, width - NPC_MARGIN, top))
+    return shapes
