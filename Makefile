@@ -10,9 +10,9 @@ CORNERS := tt_025C_0v50 ss_n40C_0v50
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all prims cells mag extract char libs views test unit signoff clean
+.PHONY: all prims cells mag extract char libs views central block test unit signoff clean
 
-all: prims cells mag extract char libs
+all: prims cells mag extract char libs central block
 
 # the Python packages, in a venv of this checkout
 $(VENV_STAMP): pyproject.toml
@@ -43,6 +43,14 @@ libs: $(VENV_STAMP)
 	$(PYTHON) -m grapl.liberty --out $(BUILD) $(CORNERS)
 	$(PYTHON) -m grapl.verilog --out $(BUILD) $(CELLS)
 
+# The adder blocks: our synthesis, ORFS on sky130hd into build/central or build/block, then the
+# instance checks. The central block uses the central cells, the full block every drawn cell.
+central: $(VENV_STAMP)
+	PYTHON=$(PYTHON) scripts/block central $(CENTRAL)
+
+block: $(VENV_STAMP)
+	PYTHON=$(PYTHON) scripts/block block $(CELLS)
+
 # copy the built views over the committed ones, after a change that moves them
 views:
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
@@ -65,7 +73,9 @@ test:
 	scripts/stage build $(MAKE) --no-print-directory prims cells mag
 	scripts/stage extract $(MAKE) --no-print-directory extract
 	scripts/stage characterise $(MAKE) --no-print-directory char libs
+	scripts/stage central-block $(MAKE) --no-print-directory central
 	scripts/stage signoff-central signoff run signoff/central.toml
+	scripts/stage block $(MAKE) --no-print-directory block
 	scripts/stage signoff-primitives signoff run signoff/primitives.toml
 	scripts/stage signoff-grapl signoff run signoff/grapl.toml
 
