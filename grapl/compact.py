@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from grapl.model import Model, Not
 from grapl.rules import rule
 from grapl.shapes import GRID
-from grapl.template import RAIL_OFFSET, SITE
+from grapl.template import NPC_EDGE, NPC_ENCLOSURE, NPC_MARGIN, RAIL_OFFSET, SITE
 
 
 @dataclass(frozen=True)
@@ -104,6 +104,13 @@ def outside_band(shape, band=None):
     if shape.y1 > high:
         pieces.append((max(shape.y0, high), shape.y1))
     return pieces
+
+
+def npc_past_edge_band(shape):
+    """A gate licon whose npc, NPC_ENCLOSURE round it, reaches above or below NPC_EDGE."""
+    if shape.layer != "licon" or shape.kind != "poly":
+        return False
+    return shape.y0 - NPC_ENCLOSURE < NPC_EDGE[0] or shape.y1 + NPC_ENCLOSURE > NPC_EDGE[1]
 
 
 def gap(first, second, spacing):
@@ -214,6 +221,18 @@ def model(cell, elements, on_grid=(), max_sites=64, spacings=SPACINGS, packed=Tr
             if shape.layer not in EDGE:
                 continue
             margin = round(rule(EDGE[shape.layer]) * 1000) // 2
+            condition = [holds(shape.variant)] if shape.variant else []
+            m.linear([(1, xs[index])], ">=", units(margin - shape.x0), only_if=condition)
+            m.linear([(SITE // GRID, sites), (-1, xs[index])], ">=", units(shape.x1 + margin),
+                     only_if=condition)
+
+    # A gate licon whose npc reaches past the kit's edge band keeps that npc npc.2 from both
+    # cell edges, where a kit neighbour's npc may reach its own edge (template.npc_shapes).
+    for index, shapes in enumerate(elements):
+        for shape in shapes:
+            if not npc_past_edge_band(shape):
+                continue
+            margin = NPC_MARGIN + NPC_ENCLOSURE
             condition = [holds(shape.variant)] if shape.variant else []
             m.linear([(1, xs[index])], ">=", units(margin - shape.x0), only_if=condition)
             m.linear([(SITE // GRID, sites), (-1, xs[index])], ">=", units(shape.x1 + margin),

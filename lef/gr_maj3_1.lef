@@ -14,7 +14,7 @@ MACRO gr_maj3_1
     PORT
       LAYER li1 ;
         RECT 1.950 0.425 2.280 1.015 ;
-        RECT 2.030 0.765 2.200 1.095 ;
+        RECT 1.950 0.845 2.280 1.015 ;
         RECT 3.520 0.845 3.850 1.015 ;
     END
   END A

@@ -177,3 +177,32 @@ def test_other_nets_never_join():
     band = (1105, 1275)
     assert compact.pair_distance(li1("x", 1105, 1275, joins=[band]), li1("y", 1105, 1275, joins=[band]), LI) \
         == 85 + 85 + 170
+
+
+def gate_licon(y0, net="g"):
+    return Shape("licon", -85, y0, 85, y0 + 170, net, "poly")
+
+
+def test_a_gate_licon_past_the_npc_edge_band_keeps_npc2_and_its_enclosure_from_both_edges():
+    # licon on the 0.93 um track: its npc from 0.745 um reaches below the band (0.975 um)
+    model, decode = compact.model("test", [[gate_licon(845)]])
+    xs, sites = decode(solve(model, BUDGET))
+    assert xs[0] == 270 + 100 + 85
+    assert sites * SITE - xs[0] >= 270 + 100 + 85
+    assert sites == 2
+
+
+def test_a_gate_licon_inside_the_npc_edge_band_keeps_only_half_of_licon2():
+    # npc from 0.975 to 1.345 um: just inside the band, then 5 nm past it at each end
+    model, decode = compact.model("test", [[gate_licon(1075)]])
+    xs, _ = decode(solve(model, BUDGET))
+    assert xs[0] == 85 + 85
+    for y0 in (1070, 1080):
+        model, decode = compact.model("test", [[gate_licon(y0)]])
+        assert decode(solve(model, BUDGET))[0][0] == 270 + 100 + 85
+
+
+def test_only_gate_licons_take_the_npc_margin():
+    assert compact.npc_past_edge_band(gate_licon(845))
+    assert not compact.npc_past_edge_band(Shape("licon", -85, 845, 85, 1015, "d", "diff"))
+    assert not compact.npc_past_edge_band(Shape("poly", -85, 845, 85, 1015, "g", "poly"))

@@ -36,9 +36,9 @@ module gr_maj3_1 (
     // ns: min is the least entry of the grapl__tt_025C_0v50 table and typ its middle grid point,
     // max the middle grid point of the grapl__ss_n40C_0v50 table
     specify
-        (A => X) = (222.108:383.854:29659.5, 234.396:375.389:31552.8);
-        (B => X) = (225.225:387.478:29678, 240.424:381.664:32367.1);
-        (C => X) = (200.59:355.591:28243.4, 218.572:349.305:29410.4);
+        (A => X) = (221.908:383.679:29652, 234.167:375.17:31531.1);
+        (B => X) = (225.229:387.469:29677.9, 240.425:381.655:32366);
+        (C => X) = (200.525:355.523:28240.7, 218.495:349.226:29402.2);
     endspecify
 endmodule
 `endcelldefine

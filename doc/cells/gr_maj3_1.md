@@ -136,9 +136,11 @@ The Liberty files lib/grapl__tt_025C_0v50.lib and lib/grapl__ss_n40C_0v50.lib co
 | largest delay in the tables (680 ns or 68 us slew, 40 fF) | 1.02 us | 94.5 us |
 | mean internal energy per output transition | 0.77 fJ | 0.74 fJ |
 | leakage, mean and largest state | 3.87 and 5.91 pW | 0.40 and 0.58 fW |
-| pin capacitance A, rise / fall | 2.95 / 2.95 fF | 2.83 / 2.76 fF |
-| pin capacitance B, rise / fall | 2.97 / 2.95 fF | 2.81 / 2.78 fF |
+| pin capacitance A, rise / fall | 2.94 / 2.93 fF | 2.82 / 2.75 fF |
+| pin capacitance B, rise / fall | 2.97 / 2.95 fF | 2.80 / 2.78 fF |
 | pin capacitance C, rise / fall | 1.28 / 1.27 fF | 1.21 / 1.18 fF |
+
+The pin capacitances are from the Liberty of `make char libs views` on 2026-12-20 after the compaction model took the npc margin (design review, row B18). That build drew A's left gate contact with its li1 pad along the 0.93 um track instead of across it, a layout of the same width, and the pin capacitances of A and B moved by up to 0.01 fF. The worst delay, energy and leakage rows read the same from the new files to the digits given. The bench figures and the wiring capacitance above come from the layout before that change and were not run again.
 
 Internal energy leaves out the C V² that the supply spends on the load on an output rise, which is why it is smaller than the bench's energy per transition. A and B each drive four gates and carry about the same wiring in the extracted netlist (1.12 and 1.18 fF), so their capacitances agree. C drives two gates and 0.37 fF of wiring.
 
@@ -173,7 +175,7 @@ Every signal pin is on li1, and its label sits on the li1 routing grid. The rail
 
 | pin | label at (x, y) um | shape |
 | --- | --- | --- |
-| A | 2.07, 0.51 | two li1 gate contacts, x 1.95 to 2.28 (y 0.425 to 1.095) and x 3.52 to 3.85 (y 0.845 to 1.015), joined by met1 |
+| A | 2.07, 0.51 | two li1 gate contacts, x 1.95 to 2.28 (y 0.425 to 1.015) and x 3.52 to 3.85 (y 0.845 to 1.015), joined by met1 |
 | B | 1.61, 0.85 | two li1 gate contacts, x 1.445 to 1.775 (y 0.765 to 1.355) and x 4.05 to 4.38 (y 1.185 to 1.355), joined by met1 |
 | C | 2.99, 0.51 | li1 gate contact, x 2.905 to 3.075, y 0.425 to 1.095 |
 | X | 0.23, 0.51 | output strap, x 0.13 to 0.46, y 0.255 to 2.295 |
