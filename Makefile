@@ -47,9 +47,20 @@ libs: $(VENV_STAMP)
 # instance checks. The central block uses the central cells, the full block every drawn cell.
 central: $(VENV_STAMP)
 	PYTHON=$(PYTHON) scripts/block central $(CENTRAL)
+	$(call block_run,central)
 
 block: $(VENV_STAMP)
 	PYTHON=$(PYTHON) scripts/block block $(CELLS)
+	$(call block_run,block)
+
+# The 0.5 V run of a routed block: Magic's extraction, the ngspice bench at both corners, then
+# the carry delay of the gr_fa_1 ripple-carry adder against its cells' Liberty delays.
+define block_run
+	TOP=$(1) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		block/extract.tcl < /dev/null
+	$(PYTHON) -m grapl.blocksim $(1)
+	$(PYTHON) -m grapl.blocksta $(1)
+endef
 
 # copy the built views over the committed ones, after a change that moves them
 views:

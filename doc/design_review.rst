@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table for the faults that the plan's review found (R1 to R12), the cases of the second review of the plan (S1 to S5), what building the cells turned up (B1 to B18), and the cases of the routing-room review (R18 to R22). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
+This is the project's own table for the faults that the plan's review found (R1 to R13), the cases of the second review of the plan (S1 to S5), what building the cells turned up (B1 to B18), and the cases of the routing-room review (R18 to R22). Sign-off results quoted here come from ``signoff run`` of signoff/grapl.toml and signoff/primitives.toml in ``make test``, run on 2026-12-19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet is named with the part that will bring it. Runs named here are CI's ``make test`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -23,8 +23,8 @@ Plan review
    * - R2
      - ORFS's repair steps resize and swap the five full adders, which share function and pins, so a style can vanish from the block.
      - high
-     - dont_touch on every gr\_ instance, no pin swapping or port buffering, one footprint per cell.
-     - Not built yet: comes with the routed block, with a test that compares the gr\_ instances of the final and synthesised netlists, and signoff's routed check (pending row grapl:routed:run).
+     - Before the floorplan, block/dont_touch.tcl sets dont_touch on every gr\_ instance and every signal net, after joining their supply pins. Pin swapping, gate cloning, port buffering and the repair after CTS and global routing are off, and each cell has its own footprint (doc/block.md).
+     - ``python -m grapl.blocknet final`` in ``make central`` and ``make block`` compares every gr\_ instance of the final netlist with the synthesised one, cell and net on each pin, and the DEF's other cells with taps, fill and decap. tests/test_blocknet.py: a resized instance, A and CIN swapped in either order, a lost, added or buffered instance and a placed kit cell each fail. In CI on a91c951 (2026-12-20) both blocks kept their 37 gr\_ instances, and signoff's routed item of central.toml and grapl.toml passed uses/gr\_fa\_1, gr\_ha\_1, gr\_maj3\_1 and gr\_xor2\_1 as now drawn, with lvs (620 devices) and drc (KLayout and Magic). The cells not drawn yet are its open items.
    * - R3
      - An all-lvt cell with lvtn to its edge beside a cell with lvtn 0.19 um inside leaves 0.19 um where lvtn.2 asks for 0.38 um.
      - medium
@@ -49,7 +49,7 @@ Plan review
      - Every carry-select sum passes through the kit's mux2_1, whose output is 0.24 V after 2 ms at ss -40 C.
      - medium
      - The multiplexer is built from gr_xor2_1 and gr_ha_1, and kit cells in the block are taps, fill, decap and ties only.
-     - Not built yet: comes with the block and its 0.5 V ngspice run (pending row grapl:routed:run).
+     - block/techmap.v maps each multiplexer onto two gr\_xor2\_1 and a gr\_ha\_1, and ``python -m grapl.blocknet synth`` fails a netlist with any kit cell but the tie (tests/test_blocknet.py, test_a_kit_logic_cell_fails). The block's 0.5 V run (``python -m grapl.blocksim``, in ``make central`` and ``make block``) drove the carry-select adder of gr\_fa\_1 through 37 vectors at tt\_025C\_0v50 and ss\_n40C\_0v50 on 2026-12-20, and every sum and carry settled to the RTL's value (reports/block.md).
    * - R8
      - Lowering the li1 enclosure of mcon or the 0.06 um met1 enclosure writes the same GDS, because minimum area stretches them back.
      - medium
@@ -74,7 +74,12 @@ Plan review
      - Building the last three cells after the first five pass needs two sign-off runs, about 77 minutes in one CI run.
      - medium
      - Two stages, central cells first.
-     - signoff/central.toml lists the five central cells with grapl.toml's paths and its own [routed] (build/central/), and ``make test`` runs it whole before the other two sign-off runs, stopping there if it fails (2026-12-20). It ends in SIGNOFF OPEN: its routed item (the central block is not built), gr_fa_dpl_1's items (no layout, row B13) and the compaction fault (B2) are pending rows. CI prints each stage's time.
+     - signoff/central.toml lists the five central cells with grapl.toml's paths and its own [routed] (build/central/), and ``make test`` runs it whole before the other two sign-off runs, stopping there if it fails (2026-12-20). It ends in SIGNOFF OPEN: gr_fa_dpl_1's items, its routed item among them (no layout, row B13), and the compaction fault (B2) are pending rows. CI prints each stage's time.
+   * - R13
+     - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so signoff/central.toml cannot pass with no block, and ``--only`` would leave a check out.
+     - high
+     - Stage 1 of ``make test`` builds the central block (``make central``) and runs central.toml whole with its own [routed]; stage 2 builds the full block (``make block``) and runs primitives.toml and grapl.toml.
+     - CI on a91c951 (2026-12-20): stage central-block 45 s, signoff-central 54 s (SIGNOFF OPEN, routed open only for gr\_fa\_dpl\_1), block 55 s, signoff-grapl 98 s (SIGNOFF OPEN, routed open for the four cells not drawn). The 0.5 V runs came into both stages after that run; the closing note of the block issue gives their time.
 
 Second review
 -------------
@@ -197,7 +202,7 @@ Found while building
      - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so the central configuration cannot share grapl.toml's block.
      - medium
      - signoff/central.toml has its own [routed] (build/central/6_final.odb and .gds) for the central block of the plan's Block section.
-     - Pending row central:routed:run until the block is placed and routed.
+     - ``make central`` writes build/central/6_final.odb and .gds, and central.toml's routed item passes for the four drawn central cells in CI on a91c951 (2026-12-20). Its item gr\_fa\_dpl\_1 stays open (pending row central:routed:gr\_fa\_dpl\_1) until that cell is drawn.
    * - B15
      - The plan's Cells section holds every cell symmetric in its inputs, so that no input-swap fault applies. gr_fa_dpl_1's function is, but its circuit is not: A drives two nfet gates and two pfet sources of the XOR stage and B the reverse, and on the schematic at tt A's pin capacitance is 5.67 fF rising and 3.10 fF falling against B's 2.50 and 4.45 fF (``sim/size/run.py --group dpl --arcs --second`` on 2026-12-20).
      - low

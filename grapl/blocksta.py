@@ -4,7 +4,7 @@ OpenSTA, in a fresh OpenROAD session, times one ripple-carry adder's carry path 
 database with the flow's extracted wires, our Liberty at the bench's corner, the input slew that
 the bench measured at the block's pin and the bench's output load. Each edge of the ngspice run
 must lie within TOLERANCE of the Liberty sum for the same edge, which is tight enough to catch a
-factor of 2, and at ss, where the carry's rise and fall differ by more than that, a swapped edge.
+factor of 2, and at ss, where the carry's rise and fall differ by 29 %, a swapped edge.
 """
 
 import argparse
@@ -17,7 +17,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TOLERANCE = 0.3
+TOLERANCE = 0.2
 KIT_LIB = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 EDGES = {"^": "rise", "v": "fall"}
 

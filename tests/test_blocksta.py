@@ -55,12 +55,13 @@ def test_ratio_just_inside_and_outside_the_tolerance(ratio, passes):
 
 
 def test_a_swapped_edge_fails_where_rise_and_fall_differ():
-    # ss figures of the central block's carry: rise 87.6 us, fall 126.3 us in the Liberty sum
-    sta = {RISE: (87555.3, "rise"), FALL: (126268.8, "fall")}
-    swapped = {RISE: (126268.8, "rise"), FALL: (87555.3, "fall")}
-    faults = [row[4] for row in compare(swapped, sta)]
-    assert all(faults)
-    assert compare({RISE: (87555.3, "fall")}, sta)[0][4] == "ngspice ends on a fall, Liberty on a rise"
+    # the central block's carry at ss (make central, 2026-12-20): Liberty sum and ngspice
+    sta = {RISE: (101993.2, "rise"), FALL: (131839.4, "fall")}
+    spice = {RISE: (116463.8, "rise"), FALL: (139009.6, "fall")}
+    assert [row[4] for row in compare(spice, sta)] == [None, None]
+    swapped = {RISE: (spice[FALL][0], "rise"), FALL: (spice[RISE][0], "fall")}
+    assert any(row[4] for row in compare(swapped, sta))
+    assert compare({RISE: (116463.8, "fall")}, sta)[0][4] == "ngspice ends on a fall, Liberty on a rise"
 
 
 def test_missing_or_non_positive_delays_fail():

@@ -210,17 +210,25 @@ def subckt_ports(netlist, cell, corner):
     path = Path(netlist)
     if not path.is_file():
         raise CharError(cell, corner, f"{path}: no extracted netlist")
-    lines = path.read_text().splitlines()
+    ports = read_subckt_ports(path, cell)
+    if ports is None:
+        raise CharError(cell, corner, f"{path}: no .subckt {cell}")
+    return ports
+
+
+def read_subckt_ports(path, name):
+    """Ports of the first .subckt called name (any case) in a SPICE file, or None."""
+    lines = Path(path).read_text().splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
             ports = fields[2:]
             for more in lines[index + 1:]:
                 if not more.startswith("+"):
                     break
                 ports += more[1:].split()
             return [port for port in ports if "=" not in port]
-    raise CharError(cell, corner, f"{path}: no .subckt {cell}")
+    return None
 
 
 def nodes_for(ports, function, cell, corner):
