@@ -1,6 +1,6 @@
 """reports/block.md from the blocks' 0.5 V runs, Liberty comparisons and ORFS figures.
 
-python -m grapl.blockreport --run "TEXT" [TOP ...] reads build/TOP/sim/CORNER/result.json and
+python -m grapl.blockreport --run "TEXT" [TOP ...] reads BUILD/TOP/sim/CORNER/result.json and
 sta.json and the flow's final metrics, and writes one table per top. A missing or failed result
 stops it, so the report never shows a figure that its run did not pass.
 """
@@ -116,8 +116,8 @@ def top_section(top, folder):
 
 
 def side_by_side(results):
-    """Ripple-carry beside carry-select for every full adder that has both."""
-    rows = []
+    """Ripple-carry beside carry-select for every full adder that has both, and their ratios."""
+    rows, notes = [], []
     for prefix, (cell, form) in ADDERS.items():
         if form != "ripple-carry" or prefix not in results[CORNERS[0]]["adders"]:
             continue
@@ -130,7 +130,14 @@ def side_by_side(results):
             chosen = results[corner]["adders"][select]["worst"]["delay_ns"]
             cells.append(f"| {delay_text(ripple)} | {delay_text(chosen)} ")
         rows.append("".join(cells) + "|")
-    return rows
+        slower = [results[corner]["adders"][select]["worst"]["delay_ns"] /
+                  results[corner]["adders"][prefix]["worst"]["delay_ns"] for corner in CORNERS]
+        energy = (results[CORNERS[0]]["adders"][select]["energy_fJ"] /
+                  results[CORNERS[0]]["adders"][prefix]["energy_fJ"])
+        notes.append(f"With {cell} the carry-select adder's worst delay is {slower[0]:.2f} times the "
+                     f"ripple-carry adder's at tt and {slower[1]:.2f} times at ss, and it takes {energy:.1f} "
+                     f"times the energy per addition at tt.")
+    return rows, notes
 
 
 def report(tops, run, build=ROOT / "build"):
@@ -145,11 +152,19 @@ def report(tops, run, build=ROOT / "build"):
         section, results = top_section(top, Path(build) / top)
         lines += section
         last = results
-    rows = side_by_side(last)
+    absent = sorted({cell for prefix, (cell, _) in ADDERS.items() if prefix not in last[CORNERS[0]]["adders"]})
+    if absent:
+        lines += [f"No adder of {', '.join(absent)} is in build/{tops[-1]}, because those cells are not drawn "
+                  f"yet (signoff/pending).", ""]
+    rows, notes = side_by_side(last)
     if rows:
-        lines += [f"Ripple-carry against carry-select, worst delay, in the {tops[-1]} block:", "",
+        lines += [f"## Ripple-carry against carry-select", "",
+                  f"Worst delay in build/{tops[-1]}:", "",
                   "| full adder | ripple-carry, tt | carry-select, tt | ripple-carry, ss | carry-select, ss |",
-                  "| --- | --- | --- | --- | --- |", *rows, ""]
+                  "| --- | --- | --- | --- | --- |", *rows, "", *notes, "",
+                  "In four bits the carry-select adder's chains are as long as the ripple-carry adder's, and "
+                  "its multiplexer (two gr_xor2_1 and the COUT of a gr_ha_1) adds to every path, while the "
+                  "second chain and the five multiplexers add to its energy.", ""]
     return "\n".join(lines)
 
 
@@ -157,10 +172,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m grapl.blockreport")
     parser.add_argument("--run", required=True, help="the command, date and commit that made the results")
     parser.add_argument("--out", type=Path, default=ROOT / "reports" / "block.md")
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="the run's build folder")
     parser.add_argument("tops", nargs="*", default=["central", "block"])
     args = parser.parse_args(argv)
     try:
-        text = report(args.tops, args.run)
+        text = report(args.tops, args.run, args.build)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,7 @@ def test_tables_side_by_side(tmp_path):
     assert "| fa_ | gr_fa_1 | ripple-carry | 37 | tt_025C_0v50 | 1.70 us | fa_ci rise to fa_co rise | 10.8 fJ |" in text
     assert "| csfa_ | gr_fa_1 | carry-select | 37 | ss_n40C_0v50 | 216.0 us |" in text
     assert "| gr_fa_1 | 1.70 us | 2.70 us | 136.0 us | 216.0 us |" in text
+    assert "1.59 times the ripple-carry adder's at tt and 1.59 times at ss, and it takes 3.9 times" in text
     assert "tolerance 20 %" in text
 
 
