@@ -18,10 +18,34 @@ KIT_LIB = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky13
 
 CENTRAL = Counter({"gr_fa_1": 12, "gr_ha_1": 6, "gr_maj3_1": 3, "gr_xor2_1": 16})
 
+# the placed components of rca2.v, as the flow's DEF lists them
+RCA2_DEF = r"""VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN rca2 ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 30000 10000 ) ;
+COMPONENTS 5 ;
+    - TAP_0 sky130_fd_sc_hd__tapvpwrvgnd_1 + SOURCE DIST + FIXED ( 1380 2720 ) N ;
+    - _1_ sky130_fd_sc_hd__conb_1 + PLACED ( 1840 2720 ) N ;
+    - g\[0\].fa.m.u gr_fa_1 + PLACED ( 3220 2720 ) N ;
+    - g\[1\].fa.m.u gr_fa_1 + PLACED ( 13340 2720 ) N ;
+    - FILLER_0_0 sky130_fd_sc_hd__fill_2 + SOURCE DIST + PLACED ( 23460 2720 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
 
 @pytest.fixture
 def rca2():
     return top_instances(CASES / "rca2.v", "rca2")
+
+
+@pytest.fixture
+def rca2_def(tmp_path):
+    path = tmp_path / "rca2.def"
+    path.write_text(RCA2_DEF)
+    return path
 
 
 # the reader
@@ -53,12 +77,12 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
         top_instances(CASES / "rca2.v", "rca4")
 
 
-def test_def_components(tmp_path):
-    components = read_def_components(CASES / "rca2.def")
+def test_def_components(tmp_path, rca2_def):
+    components = read_def_components(rca2_def)
     assert components["g[1].fa.m.u"] == "gr_fa_1"
     assert components["TAP_0"] == "sky130_fd_sc_hd__tapvpwrvgnd_1"
     short = tmp_path / "short.def"
-    short.write_text((CASES / "rca2.def").read_text().replace("COMPONENTS 5 ;", "COMPONENTS 6 ;"))
+    short.write_text(RCA2_DEF.replace("COMPONENTS 5 ;", "COMPONENTS 6 ;"))
     with pytest.raises(NetlistError, match="says 6"):
         read_def_components(short)
     with pytest.raises(NetlistError, match="no COMPONENTS"):
@@ -116,28 +140,28 @@ def test_a_kit_logic_cell_fails(rca2):
 
 # the final netlist
 
-def test_an_unchanged_flow_passes(rca2):
-    assert final_faults(rca2, rca2, read_def_components(CASES / "rca2.def")) == []
+def test_an_unchanged_flow_passes(rca2, rca2_def):
+    assert final_faults(rca2, rca2, read_def_components(rca2_def)) == []
 
 
-def test_a_resized_instance_fails(rca2):
+def test_a_resized_instance_fails(rca2, rca2_def):
     final = copy.deepcopy(rca2)
     final["g[1].fa.m.u"] = ("gr_fa_2", final["g[1].fa.m.u"][1])
-    assert final_faults(rca2, final, read_def_components(CASES / "rca2.def")) == [
+    assert final_faults(rca2, final, read_def_components(rca2_def)) == [
         "g[1].fa.m.u: gr_fa_1 became gr_fa_2"]
 
 
 @pytest.mark.parametrize("first, second", [("A", "CIN"), ("CIN", "A")])
-def test_swapped_pins_fail_in_either_order(rca2, first, second):
+def test_swapped_pins_fail_in_either_order(rca2, rca2_def, first, second):
     final = copy.deepcopy(rca2)
     pins = final["g[1].fa.m.u"][1]
     pins[first], pins[second] = pins[second], pins[first]
-    assert final_faults(rca2, final, read_def_components(CASES / "rca2.def")) == [
+    assert final_faults(rca2, final, read_def_components(rca2_def)) == [
         "g[1].fa.m.u: pins A, CIN are on other nets"]
 
 
-def test_lost_added_or_buffered_instances_fail(rca2):
-    components = read_def_components(CASES / "rca2.def")
+def test_lost_added_or_buffered_instances_fail(rca2, rca2_def):
+    components = read_def_components(rca2_def)
     lost = dict(rca2)
     del lost["g[0].fa.m.u"]
     assert final_faults(rca2, lost, components)[0] == "g[0].fa.m.u: gr_fa_1 is gone from the final netlist"
@@ -148,11 +172,11 @@ def test_lost_added_or_buffered_instances_fail(rca2):
     assert "other: gr_fa_1 is not in the synthesised netlist" in final_faults(rca2, new, dict(components, other="gr_fa_1"))
 
 
-def test_placed_cells_beyond_taps_fill_and_decap_fail(rca2):
-    components = dict(read_def_components(CASES / "rca2.def"), ANTENNA_1="sky130_fd_sc_hd__diode_2")
+def test_placed_cells_beyond_taps_fill_and_decap_fail(rca2, rca2_def):
+    components = dict(read_def_components(rca2_def), ANTENNA_1="sky130_fd_sc_hd__diode_2")
     assert final_faults(rca2, rca2, components) == [
         "ANTENNA_1: sky130_fd_sc_hd__diode_2 is placed but is neither a tap, fill nor decap cell"]
-    unplaced = dict(read_def_components(CASES / "rca2.def"))
+    unplaced = dict(read_def_components(rca2_def))
     del unplaced["_1_"]
     assert final_faults(rca2, rca2, unplaced) == ["1 instances of the final netlist are not placed, first _1_"]
 
