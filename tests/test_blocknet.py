@@ -95,7 +95,7 @@ def test_central_counts_from_the_rtl():
     generic = rtl_generic_cells("central")
     assert generic == Counter({("grapl_fa", "fa_1"): 12, ("grapl_fa", "xm"): 3, ("grapl_ha", None): 1,
                                ("grapl_mux2", None): 5})
-    # by hand: 12 adders; 6 xor2 in the xm chain and 2 in each of 5 multiplexers; 1 + 5 half adders
+    # 4 + 8 full adders; 6 xor2 in the xm chain and 2 in each of 5 multiplexers; 1 + 5 half adders
     assert expected_cells(generic) == CENTRAL
 
 

@@ -438,7 +438,7 @@ def test_energy_and_delay_against_hand_figures(tmp_path):
     folder = prepare(tmp_path / "hand", "hand", corner.name)
     # buf2 charges a bare 10 fF from vload, and a twin without the load runs from vbare, so the
     # difference is the load's C V^2 on a rising edge and nothing on a falling one. A 10 Mohm,
-    # 10 fF RC (tau 100 ns) fed by an ideal 200 ns rise and 600 ns fall has a delay by hand.
+    # 10 fF RC (tau 100 ns) fed by an ideal 200 ns rise and 600 ns fall has a closed-form delay.
     deck = f"""* blocksim hand figures
 {models_header(corner).rstrip()}
 {blocksim.OPTIONS}
