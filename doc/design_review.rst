@@ -79,7 +79,7 @@ Plan review
      - signoff's routed check is needed once a configuration lists a row cell, and it wants a block that uses every listed row cell, so signoff/central.toml cannot pass with no block, and ``--only`` would leave a check out.
      - high
      - Stage 1 of ``make test`` builds the central block (``make central``) and runs central.toml whole with its own [routed]; stage 2 builds the full block (``make block``) and runs primitives.toml and grapl.toml.
-     - CI on a91c951 (2026-12-20): stage central-block 45 s, signoff-central 54 s (SIGNOFF OPEN, routed open only for gr\_fa\_dpl\_1), block 55 s, signoff-grapl 98 s (SIGNOFF OPEN, routed open for the four cells not drawn). The 0.5 V runs came into both stages after that run; the closing note of the block issue gives their time.
+     - CI on 21854cc (2026-12-20, 2 cores, 1417 s in all): stage central-block 405 s (synthesis, ORFS, extraction, the 0.5 V run at both corners and the Liberty comparison), signoff-central 46 s (SIGNOFF OPEN, routed open only for gr\_fa\_dpl\_1), block 378 s, signoff-grapl 94 s (SIGNOFF OPEN, routed open for the four cells not drawn).
 
 Second review
 -------------

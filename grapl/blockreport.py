@@ -10,6 +10,8 @@ import json
 import sys
 from pathlib import Path
 
+from grapl.blocknet import NetlistError, top_instances
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_025C_0v50", "ss_n40C_0v50")
 
@@ -83,8 +85,14 @@ def top_section(top, folder):
     if unknown:
         raise ReportError(f"{top}: adder prefix {unknown[0]} is not known to the report")
 
+    try:
+        final = top_instances(folder / "6_final.v", top)
+    except NetlistError as error:
+        raise ReportError(str(error)) from None
+    ours = sum(1 for cell, _ in final.values() if cell.startswith("gr_"))
     lines = [f"## {top}", "",
-             f"{flow['cells']} cells ({flow['taps']} of them taps) and {flow['fill']} fill cells, "
+             f"{flow['cells']} cells ({ours} of ours, {len(final) - ours} ties and {flow['taps']} taps) and "
+             f"{flow['fill']} fill cells, "
              f"{flow['cell_area']:.0f} um^2 of cells on a core of {flow['core_area']:.0f} um^2 "
              f"({flow['utilisation'] * 100:.1f} % used), die {flow['die_area']:.0f} um^2.", "",
              "| adder | full adder | form | vectors | corner | worst delay | path | energy per addition |",

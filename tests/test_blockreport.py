@@ -7,6 +7,14 @@ import pytest
 from grapl.blockreport import ReportError, delay_text, report
 
 CORNERS = ("tt_025C_0v50", "ss_n40C_0v50")
+FINAL = """module central(a, b, s);
+  input a;
+  input b;
+  output s;
+  gr_xor2_1 x (.A(a), .B(b), .X(s));
+  sky130_fd_sc_hd__conb_1 t (.HI(h));
+endmodule
+"""
 
 
 def adder(delay, energy, source="fa_ci", target="fa_co"):
@@ -32,12 +40,13 @@ def tree(tmp_path, passed=True):
         arcs = [{"from": "fa_ci", "to": "fa_co", "edge": "rise", "ngspice_ns": 1671.5 * scale,
                  "liberty_ns": 1557.5 * scale, "ratio": 1.073, "fault": None}]
         run.joinpath("sta.json").write_text(json.dumps({"tolerance": 0.2, "arcs": arcs}))
+    (top / "6_final.v").write_text(FINAL)
     return tmp_path
 
 
 def test_tables_side_by_side(tmp_path):
     text = report(["central"], "make central, 2026-12-20", tree(tmp_path))
-    assert "55 cells (16 of them taps) and 143 fill cells" in text
+    assert "55 cells (1 of ours, 1 ties and 16 taps) and 143 fill cells" in text
     assert "| fa_ | gr_fa_1 | ripple-carry | 37 | tt_025C_0v50 | 1.70 us | fa_ci rise to fa_co rise | 10.8 fJ |" in text
     assert "| csfa_ | gr_fa_1 | carry-select | 37 | ss_n40C_0v50 | 216.0 us |" in text
     assert "| gr_fa_1 | 1.70 us | 2.70 us | 136.0 us | 216.0 us |" in text
