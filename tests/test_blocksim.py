@@ -2,13 +2,13 @@
 
 import math
 import os
-import stat
 import subprocess
 from pathlib import Path
 
 import gdstk
 import numpy as np
 import pytest
+from fake_tools import fake_ngspice
 
 from grapl import blocksim
 from grapl.blocksim import BlockSimError, Port, Timing, Window, node, pin_values
@@ -316,15 +316,6 @@ def test_garbled_raw_file_fails(tmp_path, damage, message):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(BlockSimError, match="No such file"):
         blocksim.read_raw(tmp_path / "block.raw")
-
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\n{body}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
 
 def small_run(tmp_path):

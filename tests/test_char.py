@@ -2,13 +2,12 @@
 
 import copy
 import json
-import os
 import re
-import stat
 import sys
 from pathlib import Path
 
 import pytest
+from fake_tools import fake_ngspice
 
 from grapl.char import deck, results
 from grapl.char.__main__ import main
@@ -320,16 +319,6 @@ def test_stepping_that_nothing_recovers_fails(after):
 
 
 # whole runs with a stand-in ngspice
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    """Put an `ngspice` on PATH that runs body (shell) instead of the simulator."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\n{body}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-
 
 def stale_result(out):
     path = out / "char" / TT.name / "grt_inv.json"

@@ -27,7 +27,7 @@ Every kit cell, the tap and fill cells included, draws hvtp from 1.25 um to its 
 
 Each diffusion strip carries one licon, near its rail, under a vertical li1 strap. VGND and VPWR straps run on into the li1 rails, which are joined to the met1 rails by mcon at the 0.46 um pitch. One licon is enough at the currents of a 0.5 V cell. Each strap runs on to hold an mcon on the router's nearest grid row (0.51 um over the n row, 2.21 um over the p row), so that an output has a pin point at its rail side too.
 
-The npc has two parts. An edge band covers 0.975 to 1.345 um over the full width. Every single-height kit cell that draws npc at its side edges (420 of the 430 in the kit's GDS, as tests/test_npc.py reads them) covers 0.975 to 1.345 um there, so the bands of abutted cells merge over at least 0.37 um and keep npc.1. Where a gate licon, grown by 0.1 um, reaches above or below the edge band, an inner band covers it, from npc.2 (0.27 um) inside the left edge to 0.27 um inside the right edge. Contacts on the 0.93 um track alone thus give an inner band from 0.745 to 1.345 um. The build stops if a gate licon outside the edge band would need npc within 0.27 um of a side edge, or if the npc comes within licon.4 (0.09 um) of a diffusion licon.
+The npc has two parts. An edge band covers 0.975 to 1.345 um over the full width. Every single-height kit cell that draws npc at its side edges (420 of the 430 in the kit's GDS, as tests/test_npc.py reads them) covers 0.975 to 1.345 um there, so the bands of abutted cells merge over at least 0.37 um and keep npc.1. Where a gate licon, grown by 0.1 um, reaches above or below the edge band, an inner band covers it, from npc.2 (0.27 um) inside the left edge to 0.27 um inside the right edge. Contacts on the 0.93 um track alone thus give an inner band from 0.745 to 1.345 um. Compaction keeps every such licon out of that margin, and the build stops if one would still need npc within 0.27 um of a side edge, or if the npc comes within licon.4 (0.09 um) of a diffusion licon.
 
 The margin is there because a kit cell may draw npc outside the edge band anywhere from its side edge inwards. The tie cell conb_1 covers its edges from 0.905 to 1.345 um only, and below 0.905 um its npc stands 0.255 um in from both edges. Our npc used to be one full-width band, which with contacts on the 0.93 um track reached the side edge from 0.745 um. Beside conb_1 the two were then 0.255 um apart between 0.745 and 0.905 um, and the KLayout deck reported npc.2 in the routed DRC of the first placed and routed block (ORFS on sky130hd, 2026-12-20). With conb_1 among its neighbours, signoff's abutment check (`signoff run signoff/central.toml --only abutment -v`, 2026-12-20) found 16 npc.2 errors, in all four drawn cells. The inner band now keeps 0.27 um from the edge, so a kit npc that stands d in from its edge is 0.27 um + d from ours, and one that reaches the edge outside the band is exactly 0.27 um away. At their side edges, 60 of the kit's single-height cells draw npc beyond the band, from as low as 0.745 um (a2111oi_0) to as high as 1.715 um (and3b_1). A one-off KLayout probe on 2026-12-20 (not committed) put each of the four drawn cells beside each of the kit's 430 single-height cells, on both sides and in both x orientations, and ran npc width, space and notch checks at 0.27 um with the Euclidean metric. The new shape gave no error there, where the full-width band gave errors beside conb_1 in all four placements and beside and2_0 in two. Our npc only shrank, so no spacing from it to a kit neighbour's other layers got smaller.
 
@@ -167,7 +167,7 @@ cells/settings.toml holds, for every cell and for each of its place, route and c
 
 ## Compaction
 
-Every element carries its shapes in local x. Every pair of shapes in two elements that a spacing rule binds gives one constraint, labelled with the rule's name: poly.2, licon.2, licon.11 (licon to gate), difftap.3 across a break, poly.4 (gate, field poly and poly pad to diffusion), licon.14 and licon.9 + psdm.5a (gate licon to diffusion), li.3, ct.2 and m1.2. Shapes of one net that a trunk joins are compared only where they stand out of the trunk. Shapes keep half a spacing from both cell edges.
+Every element carries its shapes in local x. Every pair of shapes in two elements that a spacing rule binds gives one constraint, labelled with the rule's name: poly.2, licon.2, licon.11 (licon to gate), difftap.3 across a break, poly.4 (gate, field poly and poly pad to diffusion), licon.14 and licon.9 + psdm.5a (gate licon to diffusion), li.3, ct.2 and m1.2. Shapes of one net that a trunk joins are compared only where they stand out of the trunk. Shapes keep half a spacing from both cell edges, and a gate licon whose npc reaches past the edge band keeps that npc npc.2 from them (Row template).
 
 Some shapes are variants that compaction chooses: a gate licon's pad along the track or upright, and every pin place, narrow on a grid line or 0.33 um wide within 0.08 um of one. Each variant's constraints hold only when it is taken, and exactly one place of each pin is taken. The width in sites is proved first, with every choice open. Then, with the choices of that answer held, a second model packs every column as far left as the rules allow (width, then the least sum of x), which is a far easier proof than both at once.
 
