@@ -26,7 +26,7 @@ The Python packages are those the project imports: gdstk, z3-solver, ortools and
 | gr_ha_1 | COUT = AB, SUM = A ^ B | 14 | 6.90 x 2.72 | sky130_fd_sc_hd__ha_1, 4.60 x 2.72 |
 | gr_fa_1 | COUT = AB + BC + CA (C = CIN), SUM = A ^ B ^ CIN | 28 | 10.12 x 2.72 | sky130_fd_sc_hd__fa_1, 7.36 x 2.72 |
 
-The sizes are those of `make cells` on 2026-12-20. Our cells are 1.29 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V.
+The sizes are those of `make cells` on 2026-12-20. Our cells are 1.29 to 1.5 times as wide as the kit's. Every pin keeps a point on the router's grid, and some nets run on met1 over the channel or a row, so a block routes over our cells mostly on met2 and above (doc/generator.md). Each datasheet in doc/cells gives the figures at 0.5 V, of the extracted cell for gr_xor2_1 and gr_maj3_1 and of the schematic alone for gr_ha_1, gr_fa_1 and gr_fa_dpl_1.
 
 gr_fa_dpl_1, the double pass-transistor adder, has its schematic and sizing (cells/gr_fa_dpl_1.spice, doc/cells/gr_fa_dpl_1.md) but no layout yet. In the generator's second routing model it routes, but every routed row so far compacts to 37 sites or more against its budget of 27, and the build ends undecided (doc/design_review.rst, rows B13 and B17). The other cells of the specification (gr_fa_2, gr_fa_tg_1, gr_fa_cpl_1) and the study are not built yet. The routed blocks hold the adders of the drawn cells only. Each has its rows in `signoff/pending`.
 

@@ -97,7 +97,7 @@ Against the earlier sizing of this cell (nfets 0.65 by 0.15 um, pfets 0.84 by 0.
 
 ## Figures at 0.5 V
 
-These figures come from the schematic, cells/gr_fa_1.spice, beside the kit's sky130_fd_sc_hd__fa_1 schematic from libs.ref/sky130_fd_sc_hd/spice, in the run above on 2026-12-20 with ngspice 45 and the libs.tech/combined models.
+These figures come from the schematic, cells/gr_fa_1.spice, beside the kit's sky130_fd_sc_hd__fa_1 schematic from libs.ref/sky130_fd_sc_hd/spice, in the run above on 2026-12-20 with ngspice 45 and the libs.tech/combined models. These figures are not the shipped cell's. The extracted layout is slower and takes more energy, and its timing and energy are those of the Liberty files in lib/.
 
 Each output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other inputs (24 changes, 36 output edges), and each vector is held for 8 us (tt) and 400 us (ss), or 20 us and 2 ms for gr_fa_1_today and 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. An input change that moves both outputs shares its energy equally between them, as the characteriser does. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V.
 

@@ -84,6 +84,8 @@ These figures come from the schematic, cells/gr_ha_1.spice, beside the kit's sky
 .venv/bin/python sim/size/run.py --group ha --arcs --second --jobs 3
 ```
 
+These figures are not the shipped cell's. The extracted layout is slower and takes more energy, and its timing and energy are those of the Liberty files in lib/.
+
 Each output carries 10 fF. Each input is a straight ramp from 0 to 100 % in 20 ns at tt and 1 us at ss. Every single-input change is applied once in each direction from each state of the other input, and each vector is held for 4 us (tt) and 200 us (ss), or 100 us and 20 ms for the kit cell. Delay runs from the input's 50 % to the output's 50 %, and slew from 20 % to 80 %. Energy is 0.5 V times the charge drawn from VPWR over the hold, less the settled leakage over the same time. An input change that moves both outputs shares its energy equally between them, as the characteriser does. Leakage is the current from VPWR and VPB at the operating point of each input state, times 0.5 V.
 
 | figure | gr_ha_1, tt | kit ha_1, tt | gr_ha_1, ss | kit ha_1, ss |
