@@ -225,7 +225,7 @@ Found while building
      - The edge band (0.975 to 1.345 um) stays full width. Gate licons that reach past it, grown by 0.1 um, get an inner band that keeps npc.2 (0.27 um) from both side edges, so a kit npc standing d in from its edge is 0.27 um + d from ours (Cell generator, Row template). The compaction model holds the same margin as a constraint on every gate column whose licon's npc reaches past the edge band, so a row is packed to keep it, and a gate licon that would still need npc inside it stops the build with an error naming the cell. The constraint came after CI on c3f100d (2026-12-20): there the compaction fault's patched build, which drops licon.11, slid gr_fa_1's first gate licon into the margin, the build stopped, and signoff's faults check counted no catch. With the constraint gr_maj3_1 took another pad of the same cost for pin A, and its LEF and Liberty were written again. signoff/central.toml and signoff/grapl.toml name the default neighbours again in ``library.abuts``, with the kit cells that the block places beside ours: tapvpwrvgnd_1, fill_1 and conb_1.
      - tests/test_npc.py: a licon whose grown box meets the margin exactly passes and one 0.005 um inside it fails, at both side edges, below, above and just past the edge band; the two parts of the shape; licons in both orders; a licon that is empty, reversed, outside the cell or given without its x fails; the drawn npc of edge_inv and tg_and2 (first routing model) and strap_tg2 (second); a margin that edge_inv cannot keep stops its build; conb_1's npc as the kit draws it. ``signoff run signoff/central.toml --only drc,lvs,abutment,lef,original -v`` on 2026-12-20 passes drc, lvs, lef and original for the four drawn cells and item rows_2.72um of abutment (116 junctions in 15 rows, conb_1 among them), with gr_fa_dpl_1 open. ``signoff run tests/cases/cells/generator.toml --only drc,lvs,pex,lef,original,abutment`` on 2026-12-20 passes all six checks on the ten cells. The LEFs did not change. The probe found no npc error with the new shape beside any of the kit's 430 single-height cells. tests/test_compact.py holds a gate licon on the 0.93 um track 0.455 um from both edges, one inside the edge band at half of licon.2, and one 0.005 um past the band at either end at the margin again. The patched build of the four cells completes (4.14, 4.60, 5.98 and 9.20 um wide). The routed central block, rebuilt with these cells on 2026-12-20, passes drc (KLayout and Magic) and lvs in ``signoff run signoff/central.toml --only routed``.
    * - B19
-     - gr_fa_1's and gr_ha_1's datasheets gave schematic figures without saying so, and the extracted cells are slower.
+     - gr_fa_1's and gr_ha_1's datasheets gave the schematic's figures without saying that the extracted cells are slower.
      - medium
      - Both datasheets and the README say whose figures each datasheet gives.
      - Both datasheets (Figures at 0.5 V) and the README (Cells).
